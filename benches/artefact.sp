@@ -16,7 +16,6 @@ fieldpotential-amp recovery from a stimulation artefact with the settle pulse
 .option method=gear reltol=1e-4
 
 * biphasic 100 mV artefact, 100 us a phase, on the differential input
-vsup vsrc 0 {vdd}
 vsig sig 0 pwl(0 0 {tartefact} 0 {tartefact+1u} 100m {tartefact+100u} 100m {tartefact+101u} -100m
 + {tartefact+tstim} -100m {tartefact+tstim+1u} 0)
 xdut inp inn outp outn iref ilpf settle vddc 0 channel

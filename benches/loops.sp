@@ -5,17 +5,21 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include ../cells/ota1.spice
 .include ../cells/lpf.spice
 .include ../cells/ota2.spice
+.include ../cells/lna.spice
+.include ../cells/amp2.spice
+.include ../cells/channel.spice
 .include include/supply.sp
 .include include/electrode.sp
 .include include/load.sp
 .include include/settle_low.sp
 .include include/anchor_def.sp
+.include include/anchor.sp
 
 .option gmin=1e-15
-.param lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
+.param sig_ac=1 lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
 
 vsup vsrc 0 {vdd}
-vsig sig 0 0
+vsig sig 0 dc 0 ac {sig_ac}
 
 * the channel drawn out of its parents to reach the break points
 * each break: a series voltage probe (load side minus driver side) and a current injected on the driver side
@@ -51,13 +55,13 @@ xrn x2n sh2p settle 0 pseudores
 xw1 x2p 0 cparasitic c=5f
 xw2 x2n 0 cparasitic c=5f
 
-* dc anchors, as in anchor.sp
-xanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 anchor
-xanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 anchor
-xanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 anchor
-xanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 anchor
-xanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 anchor
-xanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 anchor
+* dc anchors of the copy, as in anchor.sp
+xcopyanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 anchor
+xcopyanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 anchor
+xcopyanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 anchor
+xcopyanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 anchor
+xcopyanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 anchor
+xcopyanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 anchor
 
 vamp2_dm_p outp d2p dc 0 ac {amp2_dm_v}
 vamp2_dm_n outn d2n dc 0 ac {-amp2_dm_v}
@@ -68,16 +72,35 @@ vamp2_cm_n c2n d2n dc 0 ac {amp2_cm_v}
 iamp2_cm_p 0 d2p dc 0 ac {amp2_cm_i}
 iamp2_cm_n 0 d2n dc 0 ac {amp2_cm_i}
 
+* the channel itself beside the copy, with its own electrodes, references and load
+* A copy that no longer matches lna and amp2 shows as a difference of their responses.
+xelectroded sig inpd innd electrode
+xdut inpd innd refp refn irefd ilpfd settle vddc 0 channel
+iirefd vddc irefd 500n
+iilpfd vddc ilpfd 5n
+rsmprefp refp smprefp {rsample}
+rsmprefn refn smprefn {rsample}
+xcsmprefp smprefp 0 cap_cmim w=36.46u l=36.46u
+xcsmprefn smprefn 0 cap_cmim w=36.46u l=36.46u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 op
 * a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xp)-v(shn)) + abs(v(x2p)-v(sh2n))
+let x_error = abs(v(xp)-v(shn)) + abs(v(x2p)-v(sh2n)) + abs(v(xdut.xlna.xp)-v(xdut.xlna.shn))
 if x_error > 0.02
   echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
 end
+
+* closed-loop response of the copy against the channel, every break closed
+ac dec 10 0.1 1meg
+let copy_db = db(v(outp)-v(outn))
+let channel_db = db(v(refp)-v(refn))
+let copy_error_db = vecmax(abs(copy_db - channel_db))
+echo "copy_error_db = $&copy_error_db"
+alterparam sig_ac=0
 
 * stage 1, differential: voltage, then current injection
 alterparam lna_dm_v=1

@@ -29,9 +29,10 @@ let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdu
 if x_error > 0.02
   echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
 end
-* gate current of the input pair onto X; it shows as a dc drop across the pseudo-resistors
-let ig_pair_a = @n.xdut.xlna.xcore.xm1.nsg13_hv_pmos[ige]
-echo "ig_pair_a = $&ig_pair_a"
+* dc current that X draws through its anchor: the pair's gate current and the switch junction
+* It reads the net, not a device, so it holds with the drawn core extracted.
+let x_leak_a = l.xanchor1.la#branch
+echo "x_leak_a = $&x_leak_a"
 noise v(outp,outn) vsig dec 50 10 10k
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"

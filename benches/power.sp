@@ -1,4 +1,4 @@
-fieldpotential-amp supply power, idle after the settle pulse, with the logic ripple
+fieldpotential-amp supply power, idle after power-up and the settle pulse, with the logic ripple
 .include ../cells/bias.spice
 .include ../cells/pseudores.spice
 .include ../cells/lna_core.spice
@@ -11,11 +11,10 @@ fieldpotential-amp supply power, idle after the settle pulse, with the logic rip
 .include include/supply.sp
 .include include/electrode.sp
 .include include/load.sp
-.include include/settle_reset.sp
+.include include/power_up.sp
 
 .option method=gear reltol=1e-4
 
-vsup vsrc 0 {vdd}
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
 

@@ -1,4 +1,4 @@
-fieldpotential-amp THD of a 2 mVpp, 1 kHz differential input, last 4 cycles of 6 ms after the settle pulse
+fieldpotential-amp THD of a 2 mVpp, 1 kHz differential input, last 4 cycles of 6 ms from power-up
 .include ../cells/bias.spice
 .include ../cells/pseudores.spice
 .include ../cells/lna_core.spice
@@ -11,11 +11,10 @@ fieldpotential-amp THD of a 2 mVpp, 1 kHz differential input, last 4 cycles of 6
 .include include/supply.sp
 .include include/electrode.sp
 .include include/load.sp
-.include include/settle_reset.sp
+.include include/power_up.sp
 
 .option method=gear reltol=1e-4
 
-vsup vsrc 0 {vdd}
 * the tone starts 1 ms in, after the settle pulse, so that no sample of it is held on X
 vsig sig 0 dc 0 sin(0 1m 1k 1m)
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
