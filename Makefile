@@ -10,7 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a process corner picks the configured corner of its passives; a configured name is taken as it is
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_hot ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: setup sim test meas-test signoff mc layout model datasheet
+.PHONY: setup sim test meas-test signoff mc crossings layout model datasheet
+
+# mismatch benches at every corner, and the crossings of the ranges that CI does not run
+MC_CORNERS := tt ss_hot ss_cold ff_hot
+CROSSINGS := ff_lowv ff_cold ss_bcs ff_wcs
+CROSSING_BENCHES := ac noise loops headroom pseudores
 
 setup: build/setup.stamp
 
@@ -35,6 +40,21 @@ meas-test: setup
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+mc: setup
+	@mkdir -p build/mc
+	@for corner in $(MC_CORNERS); do \
+	  signoff sim signoff/channel.toml mismatch --corner $$corner --samples 30 > build/mc/mismatch_$$corner.txt || exit 1; \
+	  cat build/mc/mismatch_$$corner.txt; \
+	done
+	signoff sim signoff/channel.toml psrr --corner tt --samples 30 | tee build/mc/psrr_tt.txt
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.txt || exit 1; \
+	  cat build/crossings/$${bench}_$$corner.txt; \
+	done; done
+
 # not built yet; each stands in signoff/pending
-mc layout model datasheet:
+layout model datasheet:
 	@echo "error: make $@ is not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,65 @@
+fieldpotential-amp mismatch sample: output offset, stage-1 cascode margin and CMRR from the operating point
+.include ../cells/bias.spice
+.include ../cells/pseudores.spice
+.include ../cells/lna_core.spice
+.include ../cells/ota1.spice
+.include ../cells/lpf.spice
+.include ../cells/ota2.spice
+.include ../cells/lna.spice
+.include ../cells/amp2.spice
+.include ../cells/channel.spice
+.include include/supply.sp
+.include include/electrode.sp
+.include include/load.sp
+.include include/settle_low.sp
+.include include/anchor_def.sp
+.include include/anchor.sp
+
+.param acin=1
+.option gmin=1e-15
+
+vsup vsrc 0 {vdd}
+vsig sig 0 dc 0 ac {acin}
+xdut inp inn outp outn iref ilpf settle vddc 0 channel
+
+.control
+op
+* a transient fallback leaves X far from its return; refuse it
+let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
+if x_error > 0.02
+  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+end
+
+* output offset, as the switches leave it when settle falls
+let offset_mv = abs(v(outp)-v(outn))*1e3
+echo "offset_mv = $&offset_mv"
+
+* stage-1 nmos cascodes: vds above the saturation voltage
+let margin_p = @n.xdut.xlna.xota.xmcp.nsg13_lv_nmos[vsat]
+let margin_n = @n.xdut.xlna.xota.xmcn.nsg13_lv_nmos[vsat]
+let cascode_margin_mv = min(margin_p, margin_n)*1e3
+echo "cascode_margin_mv = $&cascode_margin_mv"
+let s1cm_v = (v(xdut.s1p)+v(xdut.s1n))/2
+echo "s1cm_v = $&s1cm_v"
+
+* differential, then common-mode drive through the electrodes, at 50 Hz and 1 kHz
+* Each frequency gets its own run, since a two-point linear sweep drops its last point.
+foreach hertz 50 1000
+  alterparam acin=1
+  alterparam accm=0
+  reset
+  ac lin 1 $hertz $hertz
+  let differential_gain = mag(v(outp)-v(outn))
+  set differential = "$&differential_gain"
+  alterparam acin=0
+  alterparam accm=1
+  reset
+  ac lin 1 $hertz $hertz
+  let common_gain = mag(v(outp)-v(outn))
+  let cmrr_db = 20*log10($differential/common_gain)
+  set cmrr_$hertz = "$&cmrr_db"
+end
+echo "cmrr_50hz_db = $cmrr_50"
+echo "cmrr_1khz_db = $cmrr_1000"
+.endc
+.end
