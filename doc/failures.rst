@@ -17,9 +17,13 @@ start from an operating point tie every teraohm node to its return by 1e15 H (``
 a short at dc and open from 0.01 Hz up, and refuse a result with X more than 20 mV from its return.
 
 **The anchors stall a transient.** With the 1e15 H anchors, the THD run stopped at the first time step at
-ss_hot ("timestep too small"), and 1e12 Ohm anchors did not let Newton converge. Fix: the THD, power and
-artefact benches start from a 700 us settle pulse, as the channel does after any reset, and the tone starts
-after the pulse.
+ss_hot ("timestep too small"), and 1e12 Ohm anchors did not let Newton converge. The first fix started the THD, power and
+artefact benches from a 700 us settle pulse with the supply already up. Their operating point still failed and
+fell back to a short transient, which leaves the inner nodes of each pseudo-resistor off, because the switch
+joins only its ends. A record started that way drifted by 65 mV of differential output in 120 ms at tt with no
+input, against 0.34 mV in 150 ms from the supply ramp. Fix: every transient bench starts from the 10 us supply
+ramp with the settle pulse (``benches/include/power_up.sp``), as the channel does at power-up, and the tone
+starts after the pulse.
 
 **A held sample of the tone.** The THD run first had the tone running through the settle pulse. The switches
 opened at -0.95 mV of input, which stage 1 then held as 0.12 V of differential output offset at ff_hot. Its decay
@@ -41,6 +45,15 @@ above 100 Hz and still a dc path.
 **An ac run hides inverted common-mode feedback.** With the sense pairs of ota1 turned round, the ac run found the
 unstable balance point and showed the normal gain. Fix: that planted fault is aimed at the transient from
 power-up (``function`` row), where the output common mode runs away.
+
+**The loops bench shared its electrodes with the channel.** To compare its copy of both stages with the channel
+itself, the loops bench first hung a second channel on the same electrode nodes. The second C1 on each electrode
+lowered the stage-1 common-mode margin of the copy from 47.3 to 44.6 degrees at tt
+(``signoff sim signoff/channel.toml loops --corner tt``). Fix: the electrode model became a subcircuit, and the
+channel beside the copy has its own pair, its own reference currents and its own 2 pF loads.
+
+**A two-point linear ac sweep drops its last point.** ``ac lin 2 50 1k`` in ngspice 45 returned 50 Hz only, and
+``lin 3`` returned 50 Hz and 525 Hz. Fix: the mismatch bench runs one frequency at a time.
 
 Cells
 -----
