@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a process corner picks the configured corner of its passives; a configured name is taken as it is
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_hot ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: setup sim test meas-test signoff mc layout model datasheet
+.PHONY: setup sim test meas-test signoff gds layout plot mc model datasheet
 
 setup: build/setup.stamp
 
@@ -21,7 +21,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-sim: setup
+sim: setup gds
 	@test -n "$(CORNER_NAME)" || { echo "error: CORNER=$(CORNER) is not tt, ss, ff or a configured corner"; exit 1; }
 	signoff sim signoff/channel.toml function --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(TEMP)
 
@@ -32,9 +32,21 @@ test: meas-test signoff
 meas-test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# the drawn first-stage core; the kit's PCells need its KLayout path
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout: gds
+	signoff run signoff/lna_core.toml
+
+plot: gds
+	$(KLAYOUT) -r layout/plot.py
+
 # not built yet; each stands in signoff/pending
-mc layout model datasheet:
+mc model datasheet:
 	@echo "error: make $@ is not built yet (see signoff/pending)"; exit 1

@@ -1,29 +1,20 @@
-* lna_core: thick-oxide input pair and T-capacitor network of stage 1
+* lna_core: thick-oxide input pair and T-capacitor array of stage 1, as drawn by layout/lna_core.py
 .subckt lna_core inp inn xp xn tp tn outp outn tail dp dn vss
 
-* input pair
-xm1 dp xp tail tail sg13_hv_pmos w=1000u l=1.25u ng=40 $ 1250 um2 against flicker, W/L 800 for weak inversion
-xm2 dn xn tail tail sg13_hv_pmos w=1000u l=1.25u ng=40 $ matches xm1
-xmd1 tail tail tail tail sg13_hv_pmos w=25u l=1.25u ng=1 $ one finger, centroid dummy
-xmd2 tail tail tail tail sg13_hv_pmos w=25u l=1.25u ng=1 $ one finger, centroid dummy
+* input pair, four 10-finger instances a side, ABBA over BAAB
+xm1 dp xp tail tail sg13_hv_pmos w=250u l=1.25u ng=10 m=4 $ 1000 um by 1.25 um against flicker, W/L 800 for weak inversion
+xm2 dn xn tail tail sg13_hv_pmos w=250u l=1.25u ng=10 m=4 $ matches xm1
+xmd tail tail tail tail sg13_hv_pmos w=25u l=1.25u ng=1 m=4 $ one finger at each row end, so the outer fingers see the same edge
 
-* input capacitors
-xc1p xp inp cap_cmim w=81.6u l=81.6u $ 10 pF
-xc1n xn inn cap_cmim w=81.6u l=81.6u $ 10 pF
+* input capacitors, in 0.2 pF units (11.5 um square)
+xc1p xp inp cap_cmim w=11.5u l=11.5u m=50 $ 10 pF
+xc1n xn inn cap_cmim w=11.5u l=11.5u m=50 $ 10 pF
 
-* T network
-xc2p xp tp cap_cmim w=25.77u l=25.77u $ 1 pF
-xc2n xn tn cap_cmim w=25.77u l=25.77u $ 1 pF
-xc3p tp outn cap_cmim w=25.77u l=25.77u $ 1 pF
-xc3n tn outp cap_cmim w=25.77u l=25.77u $ 1 pF
-xc4 tp tn cap_cmim w=23.04u l=23.04u $ 0.8 pF
-
-* estimated wire loads
-xw1 xp vss cparasitic c=5f
-xw2 xn vss cparasitic c=5f
-xw3 tp vss cparasitic c=3f
-xw4 tn vss cparasitic c=3f
-xw5 dp vss cparasitic c=4f
-xw6 dn vss cparasitic c=4f
-xw7 tail vss cparasitic c=6f
+* T network, in the same units; the 63 dummy units have both plates on vss and are left out
+xc2p xp tp cap_cmim w=11.5u l=11.5u m=5 $ 1 pF
+xc2n xn tn cap_cmim w=11.5u l=11.5u m=5 $ 1 pF
+xc3p tp outn cap_cmim w=11.5u l=11.5u m=5 $ 1 pF
+xc3n tn outp cap_cmim w=11.5u l=11.5u m=5 $ 1 pF
+xc4p tp tn cap_cmim w=11.5u l=11.5u m=2 $ half of the 0.8 pF bridge, top plate on tp
+xc4n tn tp cap_cmim w=11.5u l=11.5u m=2 $ other half, top plate on tn
 .ends lna_core

@@ -73,10 +73,39 @@ SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
 make sim                                   # the whole channel from power-up at tt, 1.2 V, 27 C
 make sim CORNER=ss VDD=1.08 TEMP=70        # at a process corner, supply and temperature
 make test                                  # the measurement scripts' tests, then signoff run on each configuration
+make layout                                # draws the first-stage core and signs it off alone (signoff/lna_core.toml)
 ```
 
 Both commands install their Python packages first. `CORNER` takes a process (tt, ss, ff), which picks the
 configured corner of that process with its passives, or a corner name (tt, ss_hot, ss_cold, ff_hot).
+
+## Drawn first-stage core
+
+The first-stage core (`lna_core`, the input pair and the T-capacitor array) is drawn by `layout/lna_core.py`, a
+KLayout script that places the kit's PCells and straight wires. `make gds` writes `build/gds/lna_core.gds`, and
+every channel bench simulates its extracted netlist. The results table above was run before the core was drawn.
+
+![lna_core as drawn](doc/lna_core.png)
+
+The capacitors are 0.2 pF cap_cmim units, 11.5 um square: 50 for each C1, 5 for each C2 and C3, and 2 + 2 for
+C4, whose halves have their top plates on opposite T nodes. Every top plate is on X or on a T node, since the
+bottom plate carries the larger parasitic to the substrate. Each group has its centroid on the middle cell of a
+9 by 15 grid, which a ring of dummy units surrounds. The input pair, below the array in the picture, is
+split into four 10-finger instances a side, ABBA over BAAB, with a one-finger dummy at each row end.
+
+| figure | value | source |
+|---|---|---|
+| size | 159.7 um by 338.0 um | `make gds` |
+| gain at 1 kHz, drawn core extracted | 43.12 dB tt, 42.87 dB ss_hot, 43.14 dB ss_cold, 43.12 dB ff_hot | `make layout` |
+| gain at 1 kHz, drawn devices on the schematic | 42.69 dB tt | `signoff sim signoff/lna_core.toml ac --corner tt --schematic` |
+| wiring on each T node | 149 fF (tp), 152 fF (tn) | `build/extracted/lna_core.spice` |
+| wiring on each X node | 834 fF (xp), 838 fF (xn) | `build/extracted/lna_core.spice` |
+| n-well of the pair, on tail | 4938 um2, 284 um around | `make gds` |
+
+The extracted gain lies 0.43 dB above the schematic's. The wiring on each T node adds to the sum 2C4 + C2 + C3
+in A1, so 150 fF raises the gain by about 4 %. The buses under the plates are ordered so that the T nodes lie
+beside vss or an input, never beside X or an output, and the T nodes and the outputs are wired
+only across the middle rows. Magic extracts no n-well capacitance, so the well of the pair is in no bench yet.
 
 ## Departures
 
@@ -97,6 +126,7 @@ bias network.
 
 | folder | contents |
 |---|---|
+| `layout/` | the KLayout script that draws `lna_core`, and the one that plots it |
 | `cells/` | one SPICE subcircuit a block: leaves `bias`, `lna_core`, `ota1`, `pseudores`, `lpf`, `ota2`; parents `lna`, `amp2`, `channel` |
 | `benches/` | ngspice decks, with the shared electrode, supply, load and settle drives in `benches/include/` |
 | `meas/` | measurement scripts: THD, lock-in gain, settling time, phase margin |
