@@ -1,0 +1,70 @@
+fieldpotential-amp headroom of every current source and cascode in ota1, ota2, bias and lpf
+.include ../cells/bias.spice
+.include ../cells/pseudores.spice
+.include ../cells/lna_core.spice
+.include ../cells/ota1.spice
+.include ../cells/lpf.spice
+.include ../cells/ota2.spice
+.include ../cells/lna.spice
+.include ../cells/amp2.spice
+.include ../cells/channel.spice
+.include include/supply.sp
+.include include/electrode.sp
+.include include/load.sp
+.include include/settle_low.sp
+.include include/anchor_def.sp
+.include include/anchor.sp
+
+.option gmin=1e-15
+
+vsup vsrc 0 {vdd}
+vsig sig 0 0
+xdut inp inn outp outn iref ilpf settle vddc 0 channel
+
+.control
+op
+* a transient fallback leaves X far from its return; refuse it
+let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
+if x_error > 0.02
+  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+end
+
+* PSP gives vds and vdss of a PMOS as source to drain, so one margin serves both types.
+* Of a series stack only the segment at the drain end saturates, so it stands for the stack.
+let headroom_mv = 1e6
+set headroom_device = none
+
+* nmos current sources and cascodes
+foreach device xbias.xm1c xbias.xm1 xbias.xm2c xbias.xm2
++ xlna.xota.xmfp xlna.xota.xmfn xlna.xota.xmkp xlna.xota.xmkn xlna.xota.xmcp xlna.xota.xmcn
++ xlna.xota.xmnc xlna.xota.xmsa xlna.xota.xmlkp xlna.xota.xmlkn
++ xlpf.xmturnc xlpf.xmturn
++ xamp.xota.xmbn xamp.xota.xmbnc xamp.xota.xmcpn xamp.xota.xmsinkp xamp.xota.xmsinkn
++ xamp.xota.xmcasnp xamp.xota.xmcasnn xamp.xota.xmrefs xamp.xota.xmcmtp xamp.xota.xmcmtn
++ xamp.xota.xmshsp xamp.xota.xmshsn
+  let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
+  echo "margin $device $&margin_mv mV"
+  if margin_mv < headroom_mv
+    let headroom_mv = margin_mv
+    set headroom_device = $device
+  end
+end
+
+* pmos current sources and cascodes
+foreach device xlna.xota.xmt xlna.xota.xmsp1 xlna.xota.xmsn1 xlna.xota.xmqp xlna.xota.xmqn
++ xlna.xota.xmta xlna.xota.xmtb xlna.xota.xmpn1 xlna.xota.xmpk xlna.xota.xmpa xlna.xota.xmpb
++ xlpf.xmsrcp xlpf.xmsrcn
++ xamp.xota.xmbp xamp.xota.xmcnp xamp.xota.xmrefp xamp.xota.xmtail xamp.xota.xmcaspp xamp.xota.xmcaspn
++ xamp.xota.xmtopp xamp.xota.xmtopn xamp.xota.xmcmp xamp.xota.xmcmn
+  let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss])
+  echo "margin $device $&margin_mv mV"
+  if margin_mv < headroom_mv
+    let headroom_mv = margin_mv
+    set headroom_device = $device
+  end
+end
+
+echo "smallest headroom in xdut.$headroom_device"
+echo "headroom_mv = $&headroom_mv"
+.endc
+.end
