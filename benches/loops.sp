@@ -29,6 +29,13 @@ xrtp tp shn settle 0 pseudores
 xrxn xn shp settle 0 pseudores
 xrtn tn shp settle 0 pseudores
 
+* drawn pair loads, until the extracted core and the shared well include replace them
+* The 80-finger pair puts 50 fF to 150 fF on each drain, and its n-well about 0.3 pF on the
+* tail. The kit's well diode of this size gives 0.39 pF at 0.8 V, a little more.
+xpairdp dp 0 cparasitic c=100f
+xpairdn dn 0 cparasitic c=100f
+xpairwell tail 0 ddnwpsub w=100u l=60u
+
 vlna_dm_p s1p d1p dc 0 ac {lna_dm_v}
 vlna_dm_n s1n d1n dc 0 ac {-lna_dm_v}
 ilna_dm_p 0 d1p dc 0 ac {lna_dm_i}
