@@ -39,7 +39,7 @@ foreach device xbias.xm1c xbias.xm1 xbias.xm2c xbias.xm2
 + xlna.xota.xmfp xlna.xota.xmfn xlna.xota.xmkp xlna.xota.xmkn xlna.xota.xmcp xlna.xota.xmcn
 + xlna.xota.xmnc xlna.xota.xmsa xlna.xota.xmlkp xlna.xota.xmlkn
 + xlpf.xmturnc xlpf.xmturn
-+ xamp.xota.xmbn xamp.xota.xmbnc xamp.xota.xmcpn xamp.xota.xmsinkp xamp.xota.xmsinkn
++ xamp.xota.xmbn xamp.xota.xmcpn xamp.xota.xmsinkp xamp.xota.xmsinkn
 + xamp.xota.xmcasnp xamp.xota.xmcasnn xamp.xota.xmrefs xamp.xota.xmcmtp xamp.xota.xmcmtn
 + xamp.xota.xmshsp xamp.xota.xmshsn
   let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
@@ -55,7 +55,7 @@ foreach device xlna.xota.xmt xlna.xota.xmsp1 xlna.xota.xmsn1 xlna.xota.xmqp xlna
 + xlna.xota.xmta xlna.xota.xmtb xlna.xota.xmpn1 xlna.xota.xmpk xlna.xota.xmpa xlna.xota.xmpb
 + xlpf.xmsrcp xlpf.xmsrcn
 + xamp.xota.xmbp xamp.xota.xmcnp xamp.xota.xmrefp xamp.xota.xmtail xamp.xota.xmcaspp xamp.xota.xmcaspn
-+ xamp.xota.xmtopp xamp.xota.xmtopn xamp.xota.xmcmp xamp.xota.xmcmn
++ xamp.xota.xmtopp xamp.xota.xmtopn xamp.xota.xmcmp xamp.xota.xmcmn xamp.xota.xmpw
   let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss])
   echo "margin $device $&margin_mv mV"
   if margin_mv < headroom_mv
@@ -66,5 +66,15 @@ end
 
 echo "smallest headroom in xdut.$headroom_device"
 echo "headroom_mv = $&headroom_mv"
+
+* stage-1 nmos cascodes and the differential offsets, for the mismatch samples
+let cascode_p = @n.xdut.xlna.xota.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xlna.xota.xmcp.nsg13_lv_nmos[vdss]
+let cascode_n = @n.xdut.xlna.xota.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xlna.xota.xmcn.nsg13_lv_nmos[vdss]
+let lna_cascode_mv = 1e3*min(cascode_p, cascode_n)
+echo "lna_cascode_mv = $&lna_cascode_mv"
+let lna_offset_mv = 1e3*abs(v(xdut.s1p)-v(xdut.s1n))
+echo "lna_offset_mv = $&lna_offset_mv"
+let offset_mv = 1e3*abs(v(outp)-v(outn))
+echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -3,7 +3,9 @@
 
 * Reference stack, ten 50 nA units. The upper diode sets the cascode gates, so the
 * sinks need no bias branch of their own. vdd is not used by the cell.
-xmrefc iref iref mirror vss sg13_lv_nmos w=2u l=10u ng=1 m=10 $ cascode unit, gate rail is the pin
+* The upper diode is four times denser than the sink cascodes, which lifts the
+* sink drains 25 mV to 60 mV above the mirror node and keeps them saturated at ff_hot.
+xmrefc iref iref mirror vss sg13_lv_nmos w=2u l=40u ng=1 m=10 $ dense cascode unit, gate rail is the pin
 xmref mirror mirror vss vss sg13_lv_nmos w=2u l=20u ng=1 m=10 $ long unit for matching and low DIBL
 
 * ib1 sink, 250 nA
