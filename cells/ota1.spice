@@ -32,7 +32,7 @@ xmcn outp vbnc dn vss sg13_lv_nmos w=8u l=2u $ weak inversion, large for flicker
 * common-mode sense pairs
 * A rise of the output common mode steers tail current into vcf, which adds
 * fold current and pulls the outputs back down. The sense devices are drawn in
-* 7 um fingers, because the kit gives one wide finger a 80 mV higher threshold.
+* 7 um fingers, because the kit gives one wide finger an 80 mV higher threshold.
 xmta ca ib vdd vdd sg13_lv_pmos w=8u l=10u $ 1.6 units, 0.4 uA tail
 xmtb cb ib vdd vdd sg13_lv_pmos w=8u l=10u $ 1.6 units, 0.4 uA tail
 xma1 cs senp ca ca sg13_lv_pmos w=28u l=1u ng=4 $ weak inversion, tail keeps 0.26 V at ss_hot
@@ -53,8 +53,8 @@ xmn3 n2 vbn vss vss sg13_lv_nmos w=3.05u l=34u $ fold finger
 
 * cascode gate bias
 * vbnc comes from a dense diode built of short segments, whose threshold follows
-* the 2 um cascode over process. A long narrow diode drifted 50 mV between ss
-* and ff and left the folds 9 mV to 14 mV out of saturation.
+* the 2 um cascode over process. A long narrow diode drifted 40 mV between ss
+* and ff and left the folds only 9 mV to 14 mV above vdsat.
 xmpk vbnc ib vdd vdd sg13_lv_pmos w=5u l=10u $ one unit, 250 nA
 xmbk1 vbnc vbnc b1 vss sg13_lv_nmos w=1u l=4u $ segment 1 of 13, folds 65 mV to 84 mV over vdsat
 xmbk2 b1 vbnc b2 vss sg13_lv_nmos w=1u l=4u $ segment
@@ -82,7 +82,7 @@ xmga2 ga1 refg ga2 vss sg13_lv_nmos w=1u l=68u $ segment
 xmga3 ga2 refg ga3 vss sg13_lv_nmos w=1u l=68u $ segment
 xmga4 ga3 refg vss vss sg13_lv_nmos w=1u l=68u $ segment
 xmfa vdd refg refcm vss sg13_lv_nmos w=8u l=2u m=4 $ weak inversion, 2 um like the cascodes
-xmsa refcm bsink vss vss sg13_lv_nmos w=2u l=8u m=4 $ 140 to 180 nA
+xmsa refcm bsink vss vss sg13_lv_nmos w=2u l=8u m=4 $ 135 to 180 nA
 
 * small sink bias
 xmpb bsink ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 36 nA
