@@ -67,14 +67,5 @@ end
 echo "smallest headroom in xdut.$headroom_device"
 echo "headroom_mv = $&headroom_mv"
 
-* stage-1 nmos cascodes and the differential offsets, for the mismatch samples
-let cascode_p = @n.xdut.xlna.xota.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xlna.xota.xmcp.nsg13_lv_nmos[vdss]
-let cascode_n = @n.xdut.xlna.xota.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xlna.xota.xmcn.nsg13_lv_nmos[vdss]
-let lna_cascode_mv = 1e3*min(cascode_p, cascode_n)
-echo "lna_cascode_mv = $&lna_cascode_mv"
-let lna_offset_mv = 1e3*abs(v(xdut.s1p)-v(xdut.s1n))
-echo "lna_offset_mv = $&lna_offset_mv"
-let offset_mv = 1e3*abs(v(outp)-v(outn))
-echo "offset_mv = $&offset_mv"
 .endc
 .end
