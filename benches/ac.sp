@@ -14,6 +14,8 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 * the pseudo-resistors are near 1e12 Ohm, so gmin must sit well below their conductance
 .option gmin=1e-15
@@ -42,5 +44,17 @@ else
   meas ac hpf_hz when response_db=$&edge rise=1
 end
 meas ac lpf_hz when response_db=$&edge fall=last
+
+* stage 1 alone, electrode to its output
+let stage1_db = db(v(xdut.s1p)-v(xdut.s1n))
+meas ac stage1_gain_db find stage1_db at=1k
+let stage1_edge = stage1_gain_db - 3
+if stage1_db[0] > stage1_edge
+  let fhp1_hz = real(frequency[0])
+  echo "note: fhp1_hz is an upper bound"
+  echo "fhp1_hz = $&fhp1_hz"
+else
+  meas ac fhp1_hz when stage1_db=$&stage1_edge rise=1
+end
 .endc
 .end

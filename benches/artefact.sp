@@ -12,6 +12,8 @@ fieldpotential-amp recovery from a stimulation artefact with the settle pulse
 .include include/electrode.sp
 .include include/load.sp
 .include include/settle_artefact.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 

@@ -12,6 +12,8 @@ fieldpotential-amp whole channel from power-up: 1 kHz tone after the settle puls
 .include include/electrode.sp
 .include include/load.sp
 .include include/power_up.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 * the tone starts 1 ms in, after the settle pulse, so that no sample of it is held on X

@@ -10,6 +10,7 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include include/load.sp
 .include include/settle_low.sp
 .include include/anchor_def.sp
+.include include/wells_def.sp
 
 .option gmin=1e-15
 .param lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
@@ -58,6 +59,16 @@ xanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 anchor
 xanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 anchor
 xanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 anchor
 xanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 anchor
+
+* well junctions, as in wells.sp
+xwells1 xrxp.n1 xrxp.n2 0 pseudores_wells
+xwells2 xrtp.n1 xrtp.n2 0 pseudores_wells
+xwells3 xrxn.n1 xrxn.n2 0 pseudores_wells
+xwells4 xrtn.n1 xrtn.n2 0 pseudores_wells
+xwells5 xrp.n1 xrp.n2 0 pseudores_wells
+xwells6 xrn.n1 xrn.n2 0 pseudores_wells
+xwells7 tail 0 lna_pair_well
+xwells8 xota2.tail 0 ota2_pair_well
 
 vamp2_dm_p outp d2p dc 0 ac {amp2_dm_v}
 vamp2_dm_n outn d2n dc 0 ac {-amp2_dm_v}

@@ -14,6 +14,8 @@ fieldpotential-amp input-referred noise, electrode noise excluded
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .param noisy=0
 .option gmin=1e-15

@@ -12,6 +12,8 @@ fieldpotential-amp supply power, idle after the settle pulse, with the logic rip
 .include include/electrode.sp
 .include include/load.sp
 .include include/settle_reset.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 

@@ -14,6 +14,8 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .param acin=1 acsupply=0
 .option gmin=1e-15

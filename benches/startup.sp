@@ -14,6 +14,8 @@ fieldpotential-amp start-up from the supply ramp with the settle pulse
 .include include/power_up.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 vsig sig 0 0

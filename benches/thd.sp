@@ -12,6 +12,8 @@ fieldpotential-amp THD of a 2 mVpp, 1 kHz differential input, last 4 cycles of 6
 .include include/electrode.sp
 .include include/load.sp
 .include include/settle_reset.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 
