@@ -12,7 +12,9 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include include/anchor_def.sp
 .include include/wells_def.sp
 
-.option gmin=1e-15
+* With the well junctions in, Newton loses the operating point at some corners unless every node has a
+* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
+.option gmin=1e-15 rshunt=1e15
 .param lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
 
 vsup vsrc 0 {vdd}
@@ -53,20 +55,20 @@ xw1 x2p 0 cparasitic c=5f
 xw2 x2n 0 cparasitic c=5f
 
 * dc anchors, as in anchor.sp
-xanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 anchor
-xanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 anchor
-xanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 anchor
-xanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 anchor
-xanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 anchor
-xanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 anchor
+xanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 xrxp.stack anchor
+xanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 xrtp.stack anchor
+xanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 xrxn.stack anchor
+xanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 xrtn.stack anchor
+xanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 xrp.stack anchor
+xanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 xrn.stack anchor
 
 * well junctions, as in wells.sp
-xwells1 xrxp.n1 xrxp.n2 0 pseudores_wells
-xwells2 xrtp.n1 xrtp.n2 0 pseudores_wells
-xwells3 xrxn.n1 xrxn.n2 0 pseudores_wells
-xwells4 xrtn.n1 xrtn.n2 0 pseudores_wells
-xwells5 xrp.n1 xrp.n2 0 pseudores_wells
-xwells6 xrn.n1 xrn.n2 0 pseudores_wells
+xwells1 shn 0 pseudores_well
+xwells2 shn 0 pseudores_well
+xwells3 shp 0 pseudores_well
+xwells4 shp 0 pseudores_well
+xwells5 sh2n 0 pseudores_well
+xwells6 sh2p 0 pseudores_well
 xwells7 tail 0 lna_pair_well
 xwells8 xota2.tail 0 ota2_pair_well
 

@@ -18,7 +18,9 @@ fieldpotential-amp input-referred noise, electrode noise excluded
 .include include/wells.sp
 
 .param noisy=0
-.option gmin=1e-15
+* With the well junctions in, Newton loses the operating point at some corners unless every node has a
+* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
+.option gmin=1e-15 rshunt=1e15
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

@@ -8,7 +8,6 @@ fieldpotential-amp pseudo-resistor with its reset switch: open resistance, settl
 .param low=0.05 high=0.10
 
 * open, 0.05 V across at the bottom of the 0.05 V to 0.25 V window, where the switch leaks most
-* This instance has no well junctions, since their leakage would pass for conductance here.
 vopen_a open_a 0 {low}
 vopen_b open_b 0 {high}
 xopen open_a open_b 0 0 pseudores
@@ -16,7 +15,7 @@ xopen open_a open_b 0 0 pseudores
 * offset: a floats on its return at mid-window, with the well junctions
 vfloat_b float_b 0 0.15
 xfloat float_a float_b 0 0 pseudores
-xfloat_wells xfloat.n1 xfloat.n2 0 pseudores_wells
+xfloat_well float_b 0 pseudores_well
 cfloat float_a 0 1p
 
 * settling: the switch closed on 15 pF, about X with its input capacitor and pair, as its return steps 0.1 V
@@ -30,6 +29,7 @@ cclose close_a 0 15p
 * 0.05 V across each way
 * The switch current is that of its device at a. The PSP model adds a fixed 1e-15 S between drain and
 * source of every device outside its reported currents, and at ss_cold that term is most of the switch.
+* A transient fallback leaves the chain's inner nodes outside the span of a and b, so such a run is refused.
 set pass = 0
 foreach way below above
   if $pass = 1
@@ -38,8 +38,17 @@ foreach way below above
     reset
   end
   op
+  let lowest = (v(open_a)+v(open_b)-abs(v(open_a)-v(open_b)))/2 - 1m
+  let highest = (v(open_a)+v(open_b)+abs(v(open_a)-v(open_b)))/2 + 1m
+  let inner = vector(3)
+  let inner[0] = v(xopen.n1)
+  let inner[1] = v(xopen.mid)
+  let inner[2] = v(xopen.n2)
+  if vecmin(inner) < lowest or vecmax(inner) > highest
+    echo "Error: no dc operating point: the inner nodes leave the span of a and b"
+  end
   let total = abs(i(vopen_a))
-  let switch = abs(@n.xopen.xs.nsg13_hv_nmos[ide] + 1e-15*(v(open_a)-v(open_b)))
+  let switch = abs(@n.xopen.xs1.nsg13_hv_nmos[ide] + 1e-15*(v(open_a)-v(xopen.stack)))
   let r_eff = 0.05/total/1e9
   let r_switch = 0.05/switch/1e9
   let ratio = abs(total - switch)/switch
@@ -72,8 +81,8 @@ echo "offset_mv = $&offset_mv"
 option abstol=1e-12
 tran 0.1u 200u 0 0.2u
 let error = abs(v(close_a)-v(close_b))
-meas tran settle_s when error=1m fall=1
-let settle_us = (settle_s - 1u)*1e6
+meas tran settle_time when error=1m fall=1
+let settle_us = (settle_time - 1u)*1e6
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -18,7 +18,9 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 .include include/wells.sp
 
 .param acin=1 acsupply=0
-.option gmin=1e-15
+* With the well junctions in, Newton loses the operating point at some corners unless every node has a
+* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
+.option gmin=1e-15 rshunt=1e15
 
 vsup vsrc 0 dc {vdd} ac {acsupply}
 vsig sig 0 dc 0 ac {acin}

@@ -6,13 +6,12 @@
 xjunction well sub ddnwpsub w={w} l={l}
 .ends nwell
 
-* pseudores, one well on each inner node n1 and n2
-* Each holds two 0.15 um x 50 um devices side by side and a tie at one end, 1.6 um x 52 um drawn
-* (NW.c 0.31 um round p+ activ, NW.e 0.24 um round the tie).
-.subckt pseudores_wells n1 n2 sub
-xwell1 n1 sub nwell w=1.6u l=52u
-xwell2 n2 sub nwell w=1.6u l=52u
-.ends pseudores_wells
+* pseudores, its well on the return b
+* Two rows of about 801 um (xm1 alone, then xm2 to xm4 end to end) and a tie row along them, so that no
+* device is more than 20 um from a tie (LU.a): 2.2 um x 802 um drawn (NW.c 0.31 um, NW.e 0.24 um).
+.subckt pseudores_well b sub
+xwell b sub nwell w=2.2u l=802u
+.ends pseudores_well
 
 * stage-1 input pair and its dummies (lna_core), on tail
 * 100 um x 60 um stands in until the drawn well is measured.
