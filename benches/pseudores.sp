@@ -3,7 +3,7 @@ fieldpotential-amp pseudo-resistor with its reset switch: open resistance, settl
 .include include/wells_def.sp
 
 * The currents fall to 1e-17 A at ss_cold, so the tolerances sit far below that. rshunt gives every floating
-* node a 1e18 Ohm path to ground, which Newton needs and which moves no figure here by more than 0.1 %.
+* node a 1e18 Ohm path to ground, which Newton needs and which moves no figure here by more than 1 %.
 .option gmin=1e-18 abstol=1e-18 rshunt=1e18
 .param low=0.05 high=0.10
 
