@@ -1,5 +1,5 @@
 * n-well junctions on the channel instance xdut (wells_def.sp)
-* pseudo-resistors xrxp, xrtp, xrxn, xrtn, xrp and xrn, each well on its return
+* pseudo-resistors xrxp, xrtp, xrxn, xrtn, xrp and xrn, each a 2.2 um x 802 um well on its return
 xwells1 xdut.xlna.shn 0 pseudores_well
 xwells2 xdut.xlna.shn 0 pseudores_well
 xwells3 xdut.xlna.shp 0 pseudores_well
@@ -7,6 +7,6 @@ xwells4 xdut.xlna.shp 0 pseudores_well
 xwells5 xdut.xamp.shn 0 pseudores_well
 xwells6 xdut.xamp.shp 0 pseudores_well
 
-* input pairs, each well on its tail
+* input pairs on their tails: lna_core 100 um x 60 um (stand-in), ota2 12.1 um x 70 um
 xwells7 xdut.xlna.tail 0 lna_pair_well
 xwells8 xdut.xamp.xota.tail 0 ota2_pair_well
