@@ -14,8 +14,10 @@ fieldpotential-amp headroom of every current source and cascode in ota1, ota2, b
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
-.option gmin=1e-15
+.option gmin=1e-15 rshunt=1e15
 
 vsup vsrc 0 {vdd}
 vsig sig 0 0

@@ -14,8 +14,12 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
-.option gmin=1e-15
+* With the well junctions in, Newton loses the operating point at some corners unless every node has a
+* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
+.option gmin=1e-15 rshunt=1e15
 .param sig_ac=1 lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
 
 vsup vsrc 0 {vdd}
@@ -32,13 +36,6 @@ xrxp xp shn settle 0 pseudores
 xrtp tp shn settle 0 pseudores
 xrxn xn shp settle 0 pseudores
 xrtn tn shp settle 0 pseudores
-
-* drawn pair loads, until the extracted core and the shared well include replace them
-* The 80-finger pair puts 50 fF to 150 fF on each drain, and its n-well about 0.3 pF on the
-* tail. The kit's well diode of this size gives 0.39 pF at 0.8 V, a little more.
-xpairdp dp 0 cparasitic c=100f
-xpairdn dn 0 cparasitic c=100f
-xpairwell tail 0 ddnwpsub w=100u l=60u
 
 vlna_dm_p s1p d1p dc 0 ac {lna_dm_v}
 vlna_dm_n s1n d1n dc 0 ac {-lna_dm_v}
@@ -63,12 +60,22 @@ xw1 x2p 0 cparasitic c=5f
 xw2 x2n 0 cparasitic c=5f
 
 * dc anchors of the copy, as in anchor.sp
-xcopyanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 anchor
-xcopyanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 anchor
-xcopyanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 anchor
-xcopyanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 anchor
-xcopyanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 anchor
-xcopyanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 anchor
+xcopyanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 xrxp.stack anchor
+xcopyanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 xrtp.stack anchor
+xcopyanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 xrxn.stack anchor
+xcopyanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 xrtn.stack anchor
+xcopyanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 xrp.stack anchor
+xcopyanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 xrn.stack anchor
+
+* well junctions of the copy, as in wells.sp
+xcopywells1 shn 0 pseudores_well
+xcopywells2 shn 0 pseudores_well
+xcopywells3 shp 0 pseudores_well
+xcopywells4 shp 0 pseudores_well
+xcopywells5 sh2n 0 pseudores_well
+xcopywells6 sh2p 0 pseudores_well
+xcopywells7 tail 0 lna_pair_well
+xcopywells8 xota2.tail 0 ota2_pair_well
 
 vamp2_dm_p outp d2p dc 0 ac {amp2_dm_v}
 vamp2_dm_n outn d2n dc 0 ac {-amp2_dm_v}

@@ -14,9 +14,11 @@ fieldpotential-amp mismatch sample: output offset, stage-1 cascode margin and CM
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .param acin=1
-.option gmin=1e-15
+.option gmin=1e-15 rshunt=1e15
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac {acin}

@@ -12,6 +12,8 @@ fieldpotential-amp supply power, idle after power-up and the settle pulse, with 
 .include include/electrode.sp
 .include include/load.sp
 .include include/power_up.sp
+.include include/wells_def.sp
+.include include/wells.sp
 
 .option method=gear reltol=1e-4
 

@@ -1,0 +1,27 @@
+* n-well junctions to the substrate, which the kit's MOS model leaves out
+* We use the kit's ddnwpsub, the junction of an n-type well to the p substrate, scaled to the drawn well. The
+* other candidates fit other junctions: dantenna is n+ diffusion in the p-well, with a soft-breakdown fit that
+* reads about 100 times more current at 70 C, and dpantenna is p+ diffusion in the n-well.
+.subckt nwell well sub w=1u l=1u
+xjunction well sub ddnwpsub w={w} l={l}
+.ends nwell
+
+* pseudores, its well on the return b
+* Two rows of about 801 um (xm1 alone, then xm2 to xm4 end to end) and a tie row along them, so that no
+* device is more than 20 um from a tie (LU.a): 2.2 um x 802 um drawn (NW.c 0.31 um, NW.e 0.24 um).
+.subckt pseudores_well b sub
+xwell b sub nwell w=2.2u l=802u
+.ends pseudores_well
+
+* stage-1 input pair and its dummies (lna_core), on tail
+* The drawn well is 4938 um2 with 284 um of edge (make gds prints both); 80.5 um x 61.3 um has the same.
+.subckt lna_pair_well tail sub
+xwell tail sub nwell w=80.52u l=61.33u
+.ends lna_pair_well
+
+* ota2 input pair, on its tail
+* Two 100 um x 3 um hv devices of ten fingers side by side and a tie row, 12.1 um x 70 um drawn
+* (NW.c1 and NW.e1 0.62 um inside ThickGateOx).
+.subckt ota2_pair_well tail sub
+xwell tail sub nwell w=12.1u l=70u
+.ends ota2_pair_well
