@@ -67,6 +67,9 @@ xcopyanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 xrtn.stack anchor
 xcopyanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 xrp.stack anchor
 xcopyanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 xrn.stack anchor
 
+* first guess for the copy's returns, as in anchor.sp
+.nodeset v(shn)=0.25 v(shp)=0.25 v(sh2n)=0.2 v(sh2p)=0.2
+
 * well junctions of the copy, as in wells.sp
 xcopywells1 shn 0 pseudores_well
 xcopywells2 shn 0 pseudores_well
