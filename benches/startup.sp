@@ -21,7 +21,7 @@ fieldpotential-amp start-up from the supply ramp with the settle pulse
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
 
-.save i(vmeas) v(outp) v(outn) v(xdut.xlna.xp) v(xdut.xlna.xn) v(xdut.xamp.x2p) v(xdut.xamp.x2n)
+.save i(vmeas) v(outp) v(outn) v(xdut.s1p) v(xdut.s1n) v(xdut.xlna.xp) v(xdut.xlna.xn) v(xdut.xamp.x2p) v(xdut.xamp.x2n)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,8 +40,18 @@ echo "op_supply_a = $supply_op"
 echo "op_outcm_v = $outcm_op"
 echo "op_xcm_v = $xcm_op"
 echo "op_x2cm_v = $x2cm_op"
+let s1cm = (v(xdut.s1p)+v(xdut.s1n))/2
+set s1cm_op = "$&s1cm"
 
 tran 0.1u 1.5m 0 1u
+
+* stage-1 output common mode at the end of the run against the operating point
+* A common-mode loop that starts into a wrong state shows here even where the gain still looks right.
+let s1cm = (v(xdut.s1p)+v(xdut.s1n))/2
+meas tran s1cm_end avg s1cm from=1.4m to=1.5m
+let lna_cm_error_mv = abs(s1cm_end - $s1cm_op)*1e3
+echo "lna_cm_error_mv = $&lna_cm_error_mv"
+
 let supply = i(vmeas)
 let outcm = (v(outp)+v(outn))/2
 let xcm = (v(xdut.xlna.xp)+v(xdut.xlna.xn))/2
