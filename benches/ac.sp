@@ -14,6 +14,7 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

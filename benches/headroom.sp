@@ -14,6 +14,7 @@ fieldpotential-amp headroom of every current source and cascode in ota1, ota2, b
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

@@ -14,6 +14,7 @@ fieldpotential-amp input-referred noise, electrode noise excluded
 .include include/settle_low.sp
 .include include/anchor_def.sp
 .include include/anchor.sp
+.include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

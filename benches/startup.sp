@@ -17,7 +17,9 @@ fieldpotential-amp start-up from the supply ramp with the settle pulse
 .include include/wells_def.sp
 .include include/wells.sp
 
-.option method=gear reltol=1e-4
+* A first guess for the returns would also steer the transient's first point, which then stalls at ss_hot, so
+* this deck gives every node 1e15 Ohm to ground instead (1e-15 S against at least 1e-14 S on X).
+.option method=gear reltol=1e-4 rshunt=1e15
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
 

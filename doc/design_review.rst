@@ -79,11 +79,77 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
        their load and a CMFB loop with 45 degrees loaded falls to about 23 degrees.
      - medium
      - ota2 carries 0.29 pF of fixed output capacitance. The stage-2 loops are run with the capacitors
-       connected and disconnected, and each phase-margin figure is the worse of the two. The common-mode
-       margin at ff_hot falls from 89.6 to 78.8 degrees when they are disconnected.
+       connected and disconnected, and each phase-margin figure is the worse of the two. In the first cut
+       the common-mode margin at ff_hot fell from 89.6 to 78.8 degrees when they were disconnected.
      - ``amp2_dm_phase_margin`` and ``amp2_cm_phase_margin`` rows, ``benches/loops.sp``.
+   * - V1
+     - ``noise`` at ff_hot gave 6.21 uVrms and at ff, 1.08 V, 70 C 6.22 uVrms, over 6 uVrms. The X-node
+       pseudo-resistors were about 160 GOhm there, so fhp1 sat at 3.9 Hz and their current noise reached
+       10 Hz (3.5 uVrms of the total). Modelling their floating wells raised it to 7.65 uVrms.
+     - high
+     - Each pseudo-resistor is a chain of 800, 400, 200 and 200 um sg13_lv PMOS, gates and wells on the
+       return, longest device next to X. fhp1 at ff_hot fell to 1.1 Hz and the noise to 5.3 uVrms.
+     - Own rows ``noise_every_corner`` and ``noise_ff_lowv``, with the ``noise`` row at ss_hot.
+   * - V2
+     - The stage-1 common-mode margin was 47.3 degrees at tt and 41.8 degrees with ss transistors, bcs
+       passives, 100 fF on each pair drain and the pair's n-well on the tail. The vcf mirror node put a pole
+       near 0.6 MHz, at the loop's crossing.
+     - high
+     - A 1/12 um vcf diode at 0.4 uA with half-width CMFB sinks moves that pole to 3.9 MHz. The margin with
+       those loads is 73.8 to 80.5 degrees at the four corners and the four crossings. The well junctions
+       of the pair and the pseudo-resistors go into every channel bench through
+       ``benches/include/wells.sp``, scaled to the drawn well.
+     - ``lna_cm_phase_margin`` at every corner on the extracted core with the well include, and the crossing
+       run (``make crossings``).
+   * - V3
+     - Each pseudo-resistor had two floating n-wells on its inner nodes, whose junction leakage (about
+       1.2 pA a well at 70 C) put 94 mV to 136 mV of offset on X through the resistor. No bench held them.
+     - medium
+     - Every well of the pseudo-resistor sits on its return, which the level-shift follower drives, so the
+       leakage never reaches X. The wells are modelled with the kit's ``ddnwpsub`` junction diode scaled to
+       the drawn well, and X now sits 0.2 mV to 2.3 mV from its return.
+     - ``offset_mv`` of ``benches/pseudores.sp``, and the ``hpf``, ``noise`` and ``function`` rows with the
+       well include.
+   * - V4
+     - The hv reset switch leaked only 12.8 times less than the pseudo-resistor at ff_hot with 0.05 V across
+       and 2.95 times at ss_hot, and the raised resistance of V1 would have let it set fhp1.
+     - medium
+     - Two 0.3 um by 5 um hv NMOS in series. The ratio is 11.5 or more at every corner, and the switch
+       still settles X within 80 us of the 700 us settle pulse. A T-switch brings nothing here, since X and
+       its return differ by millivolts and each device sees the same voltage.
+     - Own row ``reset_switch_ratio`` of ``benches/pseudores.sp``.
+   * - V5
+     - At ss_cold the ota1 folding sinks sat 9 mV to 14 mV above saturation and the ota2 level-shift sinks
+       were in triode, and several comments gave wrong currents.
+     - medium
+     - The fold cascode gate comes from a stack of short segments, the stage-1 common-mode reference tracks
+       the saturation voltages, and the ota2 level-shift sinks have their own weak-inversion diode. Every
+       current source and cascode keeps 61 mV or more, and the comments match the operating points.
+     - Own row ``headroom`` (``benches/headroom.sp``) at every corner.
+   * - V6
+     - Ten mismatch samples at ss_cold put the stage-1 output common mode at 0.349 V, leaving the NMOS
+       cascodes 28 mV, and the output offset at 11.8 mV.
+     - medium
+     - The stage-1 common-mode reference of V5 lifts the cascodes. ``make mc`` runs 30 samples of
+       ``benches/mismatch.sp`` at each corner.
+     - Own rows ``output_offset``, ``lna_cascode_margin``, ``cmrr_50hz`` and ``cmrr_1khz``, 30 samples each.
+   * - V7
+     - The loops bench rebuilds both stages from their leaves, so a change in ``lna`` or ``amp2`` would not
+       reach it.
+     - low
+     - The loops bench holds the channel itself beside its copy, on its own electrodes, and compares their
+       closed-loop responses from 0.1 Hz to 1 MHz.
+     - Own row ``loops_copy``.
+   * - V8
+     - The thd, power and artefact benches started from a failed operating point and its transient
+       fallback, which left the pseudo-resistors' inner nodes off. Such a record drifted 65 mV in 120 ms.
+     - low
+     - Those benches start from the 10 us supply ramp with the settle pulse, as ``function`` and ``startup``
+       do.
+     - The ``thd``, ``power`` and ``artefact_recovery`` rows, whose runs print no fallback note.
 
-R1 to R8 come from the first review. S1 and S2 come from the second review. Both of its cases held for the
-plan: S1 was shown by the ``startup`` and ``artefact`` benches run with a 100 us pulse
+R1 to R8 come from the first review and S1 and S2 from the second. V1 to V8 come from a review of the first
+cut, in which the landed channel was read device by device and its benches were rerun, and each case was
+shown by a simulation. Both cases of the second review held for the plan: S1 was shown by the ``startup`` and ``artefact`` benches run with a 100 us pulse
 (``signoff sim signoff/channel.toml startup --corner ss_cold --at tsettle=110u``), and S2 by the ``loops``
 bench, whose hold-phase runs give the lower margins at every corner.

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the channel, with its cause and its fix. The figures under Channel and benches
-come from ``signoff sim`` and ``signoff run`` on ``signoff/channel.toml``. Those under Cells and Open come from the
-block benches run on each cell while its first cut was sized; those decks are not kept in the project, so the
-figures are a record of that work and are not reproduced by any target.
+Each failure met while building the channel, with its cause and its fix. The figures under Channel and benches,
+Corners and mismatch, and Drawn core come from ``signoff sim`` and ``signoff run`` on the configurations in
+``signoff/`` and ``crossings/``, or from ``make gds``. Those under Cells come from the block benches run on each
+cell while its first cut was sized; those decks are not kept in the project, so the figures are a record of that
+work and are not reproduced by any target.
 
 Channel and benches
 -------------------
@@ -55,6 +56,81 @@ channel beside the copy has its own pair, its own reference currents and its own
 **A two-point linear ac sweep drops its last point.** ``ac lin 2 50 1k`` in ngspice 45 returned 50 Hz only, and
 ``lin 3`` returned 50 Hz and 525 Hz. Fix: the mismatch bench runs one frequency at a time.
 
+Corners and mismatch
+--------------------
+
+**Noise over the limit at ff_hot.** The pseudo-resistors were about 180 GOhm at ff and 70 C, so fhp1 sat at 3 Hz
+and their current noise reached 10 Hz (6.21 uVrms against 6 uVrms). Modelling their floating wells raised it to
+7.65 uVrms. Fix: a chain of 800, 400, 200 and 200 um devices, 5.34 uVrms and fhp1 1.13 Hz at ff_hot
+(``signoff sim signoff/channel.toml noise --corner ff_hot``, before the core was drawn).
+
+**Floating wells put an offset on X.** The wells on the inner nodes of each pseudo-resistor leak about 1.2 pA to
+the substrate at 70 C, which put 94 mV to 136 mV on X through the resistor. Fix: every well of the chain sits on
+its return b, which the level-shift follower drives. X now sits 0.2 mV to 2.3 mV from its return
+(``offset_mv`` of the ``pseudores`` bench).
+
+**Gates on the inner nodes.** With the wells on b and the chain back to back, each gate put 55 fF of gate-to-well
+capacitance on its inner node, which shorted that node to b from about 8 Hz (6.02 uVrms at ff_hot). Fix: the
+gates sit on b too.
+
+**Leakage floor of the chain.** With the wells on b, the gate-edge junction of each inner diffusion (about
+3 TOhm at 70 C) and the gate-overlap tunnelling shunt the chain to b, so four 200 um devices gave 331 GOhm
+instead of about 700. Fix: the longest device next to a.
+
+**Reset switch ratio.** The single hv switch leaked 12.8 times less than the old pseudo-resistor at ff_hot and
+2.95 times at ss_hot, with 0.05 V across at the bottom of the node window. The model's fixed 1e-15 S across every
+device also caps one device at 1e15 Ohm. Fix: two 5 um devices in series, 11.5 times or more at every corner.
+
+**Well junctions stall the operating point.** With the kit's junction diode on the returns, Newton lost the
+operating point of ac and noise at ff_hot, of the loops bench in the hold phase, of startup at ss_cold and of two
+mismatch samples, and the transient fallback failed too. Fix: every node gets 1e15 Ohm to ground in the op-based
+benches (``rshunt``, 1e-15 S against at least 1e-14 S on X), and ``benches/include/anchor.sp`` gives Newton a
+first guess for the returns. With the guess alone, sample 4 at ss_cold and startup at ss_cold converge.
+
+**Stage-1 common-mode loop with the drawn loads.** With 100 fF on each pair drain and the pair's well on the tail
+the margin fell to 41.8 degrees (ss transistors, bcs passives). The vcf mirror node carried about 370 fF on
+1.4 uS, a pole near 0.6 MHz at the loop's 0.7 MHz crossing. Fix: one 1/12 um diode at 0.4 uA with half-width
+CMFB sinks, which moves the pole to 3.9 MHz.
+
+**ota1 folding sinks at the edge of saturation.** They sat 9 mV to 14 mV above vdsat at ss_cold. The long narrow
+diode that set the cascode gate also drifted about 40 mV against the cascode between ss and ff. Fix: a stack of
+13 short segments (1/4 um) at 250 nA, 65 mV to 84 mV of margin.
+
+**ota1 cascodes short of headroom at the hot corners.** The common-mode reference (0.36 V to 0.42 V) did not follow
+the fold and cascode saturation voltages, which rise with temperature (-2 mV at ss_hot). Fix: a dense NMOS diode
+minus a weak-inversion NMOS follower, 80 mV to 116 mV of cascode margin.
+
+**Narrow devices in mismatch.** The kit's mismatch model applies an absolute width error that ``m=`` does not
+average, so a 0.15 um diode moved the common-mode reference with a sigma of about 5 mV. Fix: 1 um wide segments.
+
+**ota2 level-shift sinks in triode.** They were mirrored from the strong-inversion rail with X2 at 0.09 V, and the
+reference cascode xmbnc had -93 mV at ff_hot. Fix: a weak-inversion diode of their own, a 0.4/40 um shifter, and a
+plain diode in place of xmbnc.
+
+**The inverted-CMFB fault was no longer caught.** With the new ota1, swapped sense pairs leave the stage-1 outputs
+near 0.73 V to 0.83 V, where the gain still reads 42.7 dB at tt. At ss_hot the latch-up of the loop stopped the
+transient ("timestep too small"), which is no catch. Fix: the startup deck also prints the stage-1 output common
+mode at the end of its run against its operating point, 634 mV off under the fault at tt, judged by an own row.
+
+Drawn core
+----------
+
+**Kit library not loaded in plain Python.** The KLayout package also provides ``pya``, so the import worked, the
+kit's library was never registered, and PCell creation returned nothing. Fix: the script imports the kit's
+library when SG13_dev is missing. The via stack also needs integer parameters.
+
+**First DRC.** NW.e1 and TGO.a: the thick-oxide n-tap needs 0.62 um of well around it, so the well and the
+thick oxide extend 0.65 um past the taps. M3.d and M4.d: single via pads were isolated, so three-column stacks
+and longer buses. M1.b: the ptap strips left a notch at each ring corner, so a Metal1 frame covers them.
+
+**T-node coupling.** The first bus order put tp beside outn, with 100 fF from tp to outn (10 % of C3) and
+137 fF to vss. Fix: reordered buses, with the T and output nets wired only across the middle rows. tp now
+carries 149 fF and the gain is 0.43 dB above the schematic's.
+
+**A schematic-only fault on the drawn core.** Redrawing the schematic broke the C3 fault's patch, and a patch of
+the schematic alone no longer moves a channel run that simulates the extracted core. Fix: the patch changes the
+schematic and the layout script together and rebuilds with ``make gds``.
+
 Cells
 -----
 
@@ -96,15 +172,4 @@ unit mirrors and a larger CMFB share.
 stacked diodes and a wide follower, 0.47 V to 0.53 V.
 
 **ota2 common-mode loop in the hold phase.** With the sampling capacitors disconnected the CMFB phase margin fell
-to about 50 degrees. Fix: 0.29 pF of cap_cmim on each output; the worst is now 78.8 degrees at ff_hot.
-
-Open
-----
-
-**Well leakage of the pseudo-resistors.** The kit's PMOS model does not include the leakage of each n-well to the
-substrate. An estimate with the kit's deep n-well diode gives about 1.2 pA a well at 70 C, which would put 60 mV
-to 140 mV of offset on X through the pseudo-resistor. This is an estimate only; it is not simulated in any bench.
-
-**Switch off-ratio at 0.05 V.** At ff_hot and 0.05 V the hv reset switch leaks only 6.4 times less than the
-pseudo-resistor, against the ten times planned; at 0.15 V and above it is 178 times or more. A longer switch
-settles too slowly (about 50 us).
+to about 50 degrees. Fix: 0.29 pF of cap_cmim on each output; the worst was then 78.8 degrees at ff_hot.

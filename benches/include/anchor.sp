@@ -6,5 +6,3 @@ xanchor4 xdut.xlna.tn xdut.xlna.shp xdut.xlna.xrtn.n1 xdut.xlna.xrtn.mid xdut.xl
 xanchor5 xdut.xamp.x2p xdut.xamp.shn xdut.xamp.xrp.n1 xdut.xamp.xrp.mid xdut.xamp.xrp.n2 xdut.xamp.xrp.stack anchor
 xanchor6 xdut.xamp.x2n xdut.xamp.shp xdut.xamp.xrn.n1 xdut.xamp.xrn.mid xdut.xamp.xrn.n2 xdut.xamp.xrn.stack anchor
 
-* Newton's first guess for the returns; without it the well junctions on them can stall the operating point
-.nodeset v(xdut.xlna.shn)=0.25 v(xdut.xlna.shp)=0.25 v(xdut.xamp.shn)=0.2 v(xdut.xamp.shp)=0.2

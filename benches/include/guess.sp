@@ -1,0 +1,3 @@
+* Newton's first guess for the returns of the channel instance xdut, for the benches that start from an
+* operating point; without it the well junctions on the returns can stall Newton at ss_cold
+.nodeset v(xdut.xlna.shn)=0.25 v(xdut.xlna.shp)=0.25 v(xdut.xamp.shn)=0.2 v(xdut.xamp.shp)=0.2
