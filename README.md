@@ -23,29 +23,42 @@ and stage 2 adds 12 dB with C1b = 4 Cf.
 
 ## Results
 
-Every figure is from the schematic (every block as transistors, with estimated wire loads), not from an
-extracted layout. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C, slow passives), ss_cold
-(ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C, fast passives). Figures marked *run* come from
-`signoff run signoff/channel.toml`; those marked *sim* come from `signoff sim signoff/channel.toml BENCH --corner C`
-on the same sources, for a corner that the row itself does not judge.
+Every channel bench simulates the drawn first-stage core from its extracted netlist (capacitance only), with the
+n-well junctions that the extraction leaves out added by `benches/include/wells.sp`. Every other block is its
+schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C, wcs passives),
+ss_cold (ss, 1.08 V, 0 C, wcs) and ff_hot (ff, 1.32 V, 70 C, bcs). Every figure below comes from
+`signoff run signoff/channel.toml` (SIGNOFF OPEN, with only the model's row open).
 
-| figure | limit | tt | ss_hot | worst corner | source |
+| figure | limit | tt | ss_hot | worst corner | netlist |
 |---|---|---|---|---|---|
-| gain at 1 kHz | 40 to 46 dB | 42.69 dB | 42.47 dB | 42.47 dB, ss_hot | run |
-| input-referred noise, 10 Hz to 10 kHz | 6 uVrms | 4.45 uVrms (sim) | 5.07 uVrms | ss_hot is the row's corner | run, sim at tt |
-| low-pass corner, ilpf = 5 nA | 5 to 15 kHz | 10.09 kHz | 8.02 kHz | 8.02 kHz, ss_hot | run |
-| high-pass corner | 10 Hz | 0.039 Hz | 0.078 Hz | 3.92 Hz, ff_hot | run |
-| supply power | 26 uW at 1.2 V | 14.6 uW | 13.1 uW at 1.08 V (sim) | tt is the row's corner | run, sim at ss_hot |
-| THD, 2 mVpp at 1 kHz | 1 % | 0.0019 % | 0.047 % | 0.047 %, ss_hot | run |
-| PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB | 91.1 dB | | tt is the row's corner | run |
-| transient gain after power-up | 40 to 46 dB | 42.69 dB | 42.45 dB | 42.45 dB, ss_hot | run |
-| start-up from the supply ramp | 1000 us | 270 us | 310 us | 340 us, ss_cold | run |
-| phase margin, stage 1 differential / common mode | 45 deg | 106 / 47.3 deg | 111 / 49.2 deg | 47.3 deg (cm), tt | run |
-| phase margin, stage 2 differential / common mode | 45 deg | 86.8 / 86.5 deg | 87.2 / 94.4 deg | 78.8 deg (cm), ff_hot | run |
+| gain at 1 kHz | 40 to 46 dB | 43.24 dB | 43.16 dB | 43.16 dB, ss_hot | extracted core |
+| input-referred noise, 10 Hz to 10 kHz | 6 uVrms | 4.42 uVrms | 5.01 uVrms | 5.29 uVrms, ff_hot | extracted core |
+| noise at ff, 1.08 V, 70 C | 6 uVrms | | | 5.29 uVrms | extracted core |
+| low-pass corner, ilpf = 5 nA | 5 to 15 kHz | 10.21 kHz | 8.16 kHz | 8.16 kHz, ss_hot | extracted core |
+| high-pass corner | 10 Hz | 0.030 Hz | 0.19 Hz | 1.41 Hz, ff_hot | extracted core |
+| supply power | 26 uW at 1.2 V | 16.0 uW | | tt is the row's corner | extracted core |
+| THD, 2 mVpp at 1 kHz | 1 % | 0.023 % | 0.018 % | 0.031 %, ff_hot | extracted core |
+| PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB | 89.7 dB | | tt is the row's corner | extracted core |
+| transient gain after power-up | 40 to 46 dB | 43.24 dB | 43.16 dB | 43.16 dB, ss_hot | extracted core |
+| start-up from the supply ramp | 1000 us | 250 us | 300 us | 300 us, ss_hot and ss_cold | extracted core |
+| stage-1 output common mode after start-up, against its operating point | 10 mV | 0.85 mV | 1.60 mV | 1.60 mV, ss_hot | extracted core |
+| artefact recovery, output offset | 10 mV | 0.075 mV | 0.021 mV | 0.075 mV, tt | extracted core |
+| phase margin, stage 1 differential / common mode | 45 deg | 107 / 79.4 deg | 110 / 79.8 deg | 77.9 deg (cm), ff_hot | extracted core |
+| phase margin, stage 2 differential / common mode | 45 deg | 87.4 / 74.1 deg | 87.7 / 77.4 deg | 73.1 deg (cm), ff_hot | extracted core |
+| headroom of every current source and cascode | 50 mV | 73.0 mV | 83.8 mV | 63.4 mV, ff_hot | extracted core |
+| reset switch against its pseudo-resistor, open | 10 times | 42.4 | 17.3 | 11.5, ff_hot | schematic (block bench) |
+| output offset, worst of 30 samples a corner | 20 mV | | | 6.05 mV, ff_hot | extracted core |
+| stage-1 cascode margin at ss_cold, worst of 30 samples | 50 mV | | | 67.4 mV | extracted core |
+| CMRR at 50 Hz / 1 kHz, worst of 30 samples a corner | 70 dB | | | 72.6 dB / 74.7 dB | extracted core |
 
-The noise stretch goal of 4 uVrms is missed (5.07 uVrms at ss_hot); the PSRR stretch goal of 65 dB is met.
-The model's gain row is not built yet. The high-pass corner at ss_cold lies below the 0.01 Hz start of the sweep
-and is printed as that bound.
+The stretch goals of 4 uVrms of noise (5.01 uVrms at ss_hot) and 82 dB of CMRR (72.6 dB at worst) are missed;
+the PSRR stretch goal of 65 dB is met. The model's gain row is not built yet. The loops bench holds the channel
+itself beside its copy of both stages, and their responses differ by 0.00014 dB at most. The high-pass corner at
+ss_cold lies near the 0.01 Hz start of the sweep.
+
+The drawn core alone is signed off by `signoff run signoff/lna_core.toml` (SIGNOFF PASS: DRC clean, LVS match,
+gain 43.16 dB to 43.24 dB at the four corners). The crossings of the ranges are recorded in `doc/crossings.rst`
+(`make crossings`), and the mismatch runs in `doc/mismatch.rst` (`make mc`).
 
 ## Ports
 
@@ -54,7 +67,7 @@ and is printed as that bound.
 | inp, inn | input | electrode potential | ac-coupled through C1 (10 pF) |
 | outp, outn | output | common mode 0.50 V | each drives a 2 pF sampling capacitor to vss |
 | iref | input | 500 nA into the pin | bias reference |
-| ilpf | input | 5 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 5 nA (run) |
+| ilpf | input | 5 nA into the pin | sets the low-pass corner, 8.2 kHz to 10.2 kHz at 5 nA (run) |
 | settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (5 nA / ilpf) after the supply ramp and after a stimulation artefact |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |
 
@@ -74,6 +87,8 @@ make sim                                   # the whole channel from power-up at 
 make sim CORNER=ss VDD=1.08 TEMP=70        # at a process corner, supply and temperature
 make test                                  # the measurement scripts' tests, then signoff run on each configuration
 make layout                                # draws the first-stage core and signs it off alone (signoff/lna_core.toml)
+make mc                                    # 30 fixed-seed mismatch samples at each corner, and the psrr row's 30 at tt
+make crossings                             # the block benches at the crossings of the ranges, outside CI
 ```
 
 Both commands install their Python packages first. `CORNER` takes a process (tt, ss, ff), which picks the
@@ -83,7 +98,7 @@ configured corner of that process with its passives, or a corner name (tt, ss_ho
 
 The first-stage core (`lna_core`, the input pair and the T-capacitor array) is drawn by `layout/lna_core.py`, a
 KLayout script that places the kit's PCells and straight wires. `make gds` writes `build/gds/lna_core.gds`, and
-every channel bench simulates its extracted netlist. The results table above was run before the core was drawn.
+every channel bench simulates its extracted netlist.
 
 ![lna_core as drawn](doc/lna_core.png)
 
@@ -96,27 +111,29 @@ split into four 10-finger instances a side, ABBA over BAAB, with a one-finger du
 | figure | value | source |
 |---|---|---|
 | size | 159.7 um by 338.0 um | `make gds` |
-| gain at 1 kHz, drawn core extracted | 43.12 dB tt, 42.87 dB ss_hot, 43.14 dB ss_cold, 43.12 dB ff_hot | `make layout` |
-| gain at 1 kHz, drawn devices on the schematic | 42.69 dB tt | `signoff sim signoff/lna_core.toml ac --corner tt --schematic` |
+| gain at 1 kHz, drawn core extracted | 43.24 dB tt, 43.16 dB ss_hot, 43.24 dB ss_cold, 43.21 dB ff_hot | `make layout` |
+| gain at 1 kHz, drawn devices on the schematic | 42.80 dB tt | `signoff sim signoff/lna_core.toml ac --corner tt --schematic` |
 | wiring on each T node | 149 fF (tp), 152 fF (tn) | `build/extracted/lna_core.spice` |
 | wiring on each X node | 834 fF (xp), 838 fF (xn) | `build/extracted/lna_core.spice` |
 | n-well of the pair, on tail | 4938 um2, 284 um around | `make gds` |
 
-The extracted gain lies 0.43 dB above the schematic's. The wiring on each T node adds to the sum 2C4 + C2 + C3
+The extracted gain lies 0.44 dB above the schematic's. The wiring on each T node adds to the sum 2C4 + C2 + C3
 in A1, so 150 fF raises the gain by about 4 %. The buses under the plates are ordered so that the T nodes lie
 beside vss or an input, never beside X or an output, and the T nodes and the outputs are wired
-only across the middle rows. Magic extracts no n-well capacitance, so the well of the pair is in no bench yet.
+only across the middle rows. Magic extracts no n-well capacitance, so the junction of the pair's well is added
+in every channel bench by `benches/include/wells.sp`, scaled to the drawn well.
 
 ## Departures
 
 Both input pairs and the reset switches are thick-oxide sg13_hv devices, where the specification lists sg13_lv.
 At 70 C a thin-oxide pair leaks 0.5 pA to 30 pA of gate current onto the teraohm input nodes X and X2. Its shot
 noise alone exceeds the noise limit, and its dc current pulls the pseudo-resistors down and moves the high-pass
-corner to tens of hertz. The kit's hv PMOS shows no gate current (the noise bench prints it from the operating
-point). Every other device is sg13_lv.
+corner to tens of hertz. The kit's hv PMOS shows no gate current. The noise bench prints the dc current that X draws through its
+operating-point anchor (`x_leak_a`), which holds the pair's gate current, and it stays at
+the 1 fA level. Every other device is sg13_lv.
 
 OTA1 runs at 8 uA rather than the specification's 6 uA, because the kit's thermal noise factor and the pair's
-flicker noise leave too little noise margin at 6 uA. The supply power stays at 14.6 uW against 26 uW.
+flicker noise leave too little noise margin at 6 uA. The supply power stays at 16.0 uW against 26 uW.
 
 The bias cell hands each OTA one reference current, and each OTA makes its own gate, cascode and common-mode
 reference voltages. This keeps each OTA's biases on its own devices and suits a later array that shares one
@@ -130,6 +147,7 @@ bias network.
 | `cells/` | one SPICE subcircuit a block: leaves `bias`, `lna_core`, `ota1`, `pseudores`, `lpf`, `ota2`; parents `lna`, `amp2`, `channel` |
 | `benches/` | ngspice decks, with the shared electrode, supply, load and settle drives in `benches/include/` |
 | `meas/` | measurement scripts: THD, lock-in gain, settling time, phase margin |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings of the ranges, run by `make crossings` outside CI |
 | `tests/` | tests of the measurement scripts, and the planted faults |
 | `doc/` | design review and design failures |
