@@ -34,7 +34,7 @@ let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdu
 if x_error > 0.02
   echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
 end
-* dc current that X draws through its anchor: the pair's gate current and the switch junction
+* dc current that X draws through its anchor: the pair's gate current, the junctions on X and the rshunt share
 * It reads the net, not a device, so it holds with the drawn core extracted.
 let x_leak_a = l.xanchor1.la#branch
 echo "x_leak_a = $&x_leak_a"

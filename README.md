@@ -129,8 +129,9 @@ Both input pairs and the reset switches are thick-oxide sg13_hv devices, where t
 At 70 C a thin-oxide pair leaks 0.5 pA to 30 pA of gate current onto the teraohm input nodes X and X2. Its shot
 noise alone exceeds the noise limit, and its dc current pulls the pseudo-resistors down and moves the high-pass
 corner to tens of hertz. The kit's hv PMOS shows no gate current. The noise bench prints the dc current that X draws through its
-operating-point anchor (`x_leak_a`), which holds the pair's gate current, and it stays at
-the 1 fA level. Every other device is sg13_lv.
+operating-point anchor (`x_leak_a`). It holds the pair's gate current together with the junctions on X and the
+1e15 Ohm that the op-based benches put from every node to ground, and reads 0.40 pA (ss_cold) to 0.81 pA
+(ff_hot) in `signoff run`, of which that shunt takes 0.18 pA to 0.36 pA. Every other device is sg13_lv.
 
 OTA1 runs at 8 uA rather than the specification's 6 uA, because the kit's thermal noise factor and the pair's
 flicker noise leave too little noise margin at 6 uA. The supply power stays at 16.0 uW against 26 uW.
