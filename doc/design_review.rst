@@ -20,8 +20,8 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
        of hertz.
      - high
      - Both input pairs and the reset switches are sg13_hv devices, a departure from the sg13_lv list.
-     - ``noise`` row at ss_hot, ``hpf`` row at ff_hot, and ``ig_pair_a`` printed by ``benches/noise.sp``
-       from its operating point.
+     - ``noise`` row at ss_hot, ``hpf`` row at ff_hot, and ``x_leak_a`` printed by ``benches/noise.sp``,
+       the dc current that X draws through its operating-point anchor.
    * - R2
      - A pair sized for 0.15 pF of input capacitance gives 16 uVrms of flicker noise at ss_hot.
      - high
