@@ -83,9 +83,11 @@ device also caps one device at 1e15 Ohm. Fix: two 5 um devices in series, 11.5 t
 
 **Well junctions stall the operating point.** With the kit's junction diode on the returns, Newton lost the
 operating point of ac and noise at ff_hot, of the loops bench in the hold phase, of startup at ss_cold and of two
-mismatch samples, and the transient fallback failed too. Fix: every node gets 1e15 Ohm to ground in the op-based
-benches (``rshunt``, 1e-15 S against at least 1e-14 S on X), and ``benches/include/anchor.sp`` gives Newton a
-first guess for the returns. With the guess alone, sample 4 at ss_cold and startup at ss_cold converge.
+mismatch samples at ss_cold, and the transient fallback failed too. Fix: the op-based benches give every node
+1e15 Ohm to ground (``rshunt``, 1e-15 S against at least 1e-14 S on X) and take a first guess for the returns
+from ``benches/include/guess.sp``, with which the failing mismatch sample converges. The startup deck keeps the
+1e15 Ohm alone, because the first guess also steered its transient's first point, which then stopped at ss_hot
+("timestep too small").
 
 **Stage-1 common-mode loop with the drawn loads.** With 100 fF on each pair drain and the pair's well on the tail
 the margin fell to 41.8 degrees (ss transistors, bcs passives). The vcf mirror node carried about 370 fF on

@@ -5,4 +5,3 @@ xanchor3 xdut.xlna.xn xdut.xlna.shp xdut.xlna.xrxn.n1 xdut.xlna.xrxn.mid xdut.xl
 xanchor4 xdut.xlna.tn xdut.xlna.shp xdut.xlna.xrtn.n1 xdut.xlna.xrtn.mid xdut.xlna.xrtn.n2 xdut.xlna.xrtn.stack anchor
 xanchor5 xdut.xamp.x2p xdut.xamp.shn xdut.xamp.xrp.n1 xdut.xamp.xrp.mid xdut.xamp.xrp.n2 xdut.xamp.xrp.stack anchor
 xanchor6 xdut.xamp.x2n xdut.xamp.shp xdut.xamp.xrn.n1 xdut.xamp.xrn.mid xdut.xamp.xrn.n2 xdut.xamp.xrn.stack anchor
-
