@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a process corner picks the configured corner of its passives; a configured name is taken as it is
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_hot ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: setup sim test meas-test signoff gds layout plot mc crossings model datasheet
+.PHONY: setup sim test meas-test signoff gds layout plot mc crossings model model-check records datasheet
 
 # mismatch benches at every corner, and the crossings of the ranges that CI does not run
 MC_CORNERS := tt ss_hot ss_cold ff_hot
@@ -49,11 +49,14 @@ mc: setup gds
 	signoff sim signoff/channel.toml psrr --corner tt --samples 30 | tee build/mc/psrr_tt.txt
 
 crossings: setup gds
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@mkdir -p build/crossings doc/records
+	@runs=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.txt || exit 1; \
 	  cat build/crossings/$${bench}_$$corner.txt; \
-	done; done
+	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$${bench}_$$corner.csv || exit 1; \
+	  runs="$$runs $$corner:$$bench:build/crossings/$${bench}_$$corner.csv:build/signoff/crossings.sim.$$bench/netlists"; \
+	done; done; \
+	$(PYTHON) crossings/record.py --out doc/records/crossings.csv $$runs
 
 # the drawn first-stage core; the kit's PCells need its KLayout path
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -67,6 +70,25 @@ layout: gds
 plot: gds
 	$(KLAYOUT) -r layout/plot.py
 
-# not built yet; each stands in signoff/pending
-model datasheet:
-	@echo "error: make $@ is not built yet (see signoff/pending)"; exit 1
+# the model fitted at one corner, then its self-checking testbench on those parameters
+MODEL_OUT := build/model
+MODEL_RUN = $(patsubst %/params.json,%,$(wildcard $(MODEL_OUT)/spec/model/*/params.json))
+
+model: setup gds
+	@test -n "$(CORNER_NAME)" || { echo "error: CORNER=$(CORNER) is not tt, ss, ff or a configured corner"; exit 1; }
+	rm -rf $(MODEL_OUT)
+	signoff sim signoff/channel.toml model --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(TEMP) --out $(MODEL_OUT) | tee $(MODEL_OUT).log
+	@grep -q "^row model_gain, met" $(MODEL_OUT).log || { echo "error: the model's row is not met"; exit 1; }
+	$(MAKE) --no-print-directory model-check
+
+model-check:
+	@test -n "$(MODEL_RUN)" || { echo "error: no fitted parameters under $(MODEL_OUT)"; exit 1; }
+	$(PYTHON) -m model.measure check $(MODEL_RUN)
+
+# long records on the model at the corner of the last make model
+records: model
+	$(PYTHON) -m model.records $(MODEL_RUN) --out doc/records
+
+datasheet: setup
+	$(PYTHON) -m datasheet.plots
+	$(PYTHON) -m datasheet.build
