@@ -1,0 +1,1 @@
+"""Datasheet of the channel and its plots, made from the recorded results."""

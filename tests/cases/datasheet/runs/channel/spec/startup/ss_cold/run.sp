@@ -1,0 +1,3 @@
+* run at ss_cold
+.param vdd=1.08
+.param tramp=10u tsettle=710u
