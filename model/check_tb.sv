@@ -199,8 +199,8 @@ module check_tb;
         found = crossing(first_hz, decibels(first_gain), second_hz, decibels(second_gain), level);
         if (found == 0.0)
             fail($sformatf("%s: no -3 dB crossing between %.4g Hz (%.3f dB) and %.4g Hz (%.3f dB), expected %.4g Hz",
-                           name, first_hz, decibels(first_gain) - level - 3.0103, second_hz,
-                           decibels(second_gain) - level - 3.0103, expected_hz));
+                           name, first_hz, decibels(first_gain / reference_gain), second_hz,
+                           decibels(second_gain / reference_gain), expected_hz));
         else
             compare(name, found, expected_hz, 0.02 * expected_hz, "Hz");
     endtask

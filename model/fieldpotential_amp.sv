@@ -45,6 +45,7 @@ module fieldpotential_amp #(
     localparam real FLICKER_HIGH_HZ = 1000.0 * NOISE_CORNER_HZ < 0.05 / TIMESTEP_S ?
                                       1000.0 * NOISE_CORNER_HZ : 0.05 / TIMESTEP_S;
 
+    // one-pole decay per step, exp(-2 pi f TIMESTEP_S)
     function automatic real decay(input real frequency);
         decay = frequency > 0.0 ? $exp(-2.0 * PI * frequency * TIMESTEP_S) : 1.0;
     endfunction
@@ -89,8 +90,8 @@ module fieldpotential_amp #(
         // white floor over the Nyquist band
         white_sigma = NOISE_WHITE * $sqrt(0.5 / TIMESTEP_S);
 
-        // each section is (1 + s/zero)/(1 + s/pole) with zero = pole sqrt(ratio); we scale its white drive so
-        // that the shaped density at a reference inside the span is NOISE_WHITE^2 NOISE_CORNER_HZ/f
+        // each section is (1 + s/zero)/(1 + s/pole) with zero = pole sqrt(ratio); we scale the white drive of
+        // the chain so that its density at a reference inside the span is NOISE_WHITE^2 NOISE_CORNER_HZ/f
         flicker_direct = 1.0 / $sqrt(FLICKER_RATIO);
         pole = FLICKER_LOW_HZ;
         while (pole * $sqrt(FLICKER_RATIO) <= FLICKER_HIGH_HZ && flicker_sections < FLICKER_SECTIONS_MAX) begin

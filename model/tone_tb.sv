@@ -67,13 +67,16 @@ module tone_tb;
         void'($value$plusargs("start=%g", start));
         if (!$value$plusargs("out=%s", path)) $fatal(1, "tone_tb: no +out=FILE");
 
-        // +stimulus=FILE plays one differential input a step, under a header line "input", instead of the tone
+        // +stimulus=FILE plays one differential input a step, under a header line "input", instead of the tone;
+        // its first sample stands on the input during settle, as an electrode potential would
         playing = $value$plusargs("stimulus=%s", stimulus_path);
+        value = 0.0;
         if (playing) begin
             stimulus = $fopen(stimulus_path, "r");
             if (stimulus == 0) $fatal(1, "tone_tb: cannot read %s", stimulus_path);
             if ($fgets(header, stimulus) == 0 || header != "input\n")
                 $fatal(1, "tone_tb: %s does not start with the header line input", stimulus_path);
+            if ($fscanf(stimulus, "%g", value) != 1) $fatal(1, "tone_tb: %s holds no sample", stimulus_path);
         end
 
         out = $fopen(path, "w");
@@ -85,9 +88,9 @@ module tone_tb;
         #(STEP_S / 2);
         for (n = 1; playing || n * STEP_S <= duration * (1.0 + 1.0e-12); n = n + 1) begin
             settle = n <= released;
-            if (settle) value = 0.0;
-            else if (!playing) value = amplitude * $sin(2.0 * PI * frequency * (n - released - 1) * STEP_S);
-            else if ($fscanf(stimulus, "%g", value) != 1) break;
+            if (!playing)
+                value = settle ? 0.0 : amplitude * $sin(2.0 * PI * frequency * (n - released - 1) * STEP_S);
+            else if (n > released + 1 && $fscanf(stimulus, "%g", value) != 1) break;
             inp = 0.5 * value;
             inn = -0.5 * value;
             #(STEP_S);

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas.waveform import MeasurementError
-from model import measure
+from model import measure, records
 from model.params import REAL_NAMES, read_params, write_svh
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -249,13 +249,23 @@ def test_tone_gain_is_the_product_of_the_parameters(model):
     assert model.tone_gain_db(1e3, 1e-3) == pytest.approx(expected, abs=0.1)
 
 
-def test_model_noise_floor(model):
+def output_density(parameters, low, high):
+    frequency = np.linspace(low, high, 301)
+    return np.median(parameters["NOISE_WHITE"] * np.sqrt(1 + parameters["NOISE_CORNER_HZ"] / frequency)
+                     * np.abs(measure.response(parameters, frequency)))
+
+
+def test_model_white_noise(model):
     samples = model.record(amplitude=0.0, duration=0.1, start=2e-3)
-    frequency = np.linspace(1e3, 4e3, 301)
-    parameters = model.parameters
-    expected = np.median(parameters["NOISE_WHITE"] * np.sqrt(1 + parameters["NOISE_CORNER_HZ"] / frequency)
-                         * np.abs(measure.response(parameters, frequency)))
-    assert measure.noise_density(samples["time"], samples["output"], 1e3, 4e3) == pytest.approx(expected, rel=0.1)
+    assert measure.noise_density(samples["time"], samples["output"], 1e3, 4e3) \
+        == pytest.approx(output_density(model.parameters, 1e3, 4e3), rel=0.1)
+
+
+def test_model_flicker_noise(model):
+    # 10 us steps keep the 1.4 s that the band needs short in Icarus
+    samples = model.record(step=10e-6, amplitude=0.0, duration=1.4, start=20e-3)
+    assert measure.noise_density(samples["time"], samples["output"], 60.0, 180.0) \
+        == pytest.approx(output_density(model.parameters, 60.0, 180.0), rel=0.1)
 
 
 def test_same_seed_same_record(model):
@@ -264,3 +274,31 @@ def test_same_seed_same_record(model):
     quiet = model.record(noisy=False, amplitude=1e-3, duration=3e-3)
     assert np.array_equal(first["output"], second["output"])
     assert not np.array_equal(first["output"], quiet["output"])
+
+
+# record helpers
+
+@pytest.mark.parametrize("onset", [3.3e-3, 17e-3])
+def test_thd_limit_finds_the_onset(onset):
+    # THD grows past the onset as the cube of the overdrive, 1 % at 1.2 onsets
+    def thd_of(amplitude):
+        return 0.0 if amplitude < onset else 1.0 * ((amplitude / onset - 1) / 0.2) ** 3
+    assert records.thd_limit(thd_of, 1e-3, 1e-1) == pytest.approx(1.2 * onset, rel=1e-3)
+
+
+def test_thd_limit_fails_when_never_reached():
+    with pytest.raises(MeasurementError, match="stays under"):
+        records.thd_limit(lambda amplitude: 0.1, 1e-3, 1e-1)
+
+
+def test_thd_limit_fails_when_already_over():
+    with pytest.raises(MeasurementError, match="already"):
+        records.thd_limit(lambda amplitude: 5.0, 1e-3, 1e-1)
+
+
+@pytest.mark.parametrize("gain", [140.0, -140.0])
+def test_spikes_are_counted_under_noise(gain):
+    rate = 100e3
+    time, value, spikes = records.field_potential(rate, 1.0, seed=5, spikes=33)
+    output = gain * (value + white(60e-9, rate, len(time), 9))
+    assert records.count_spikes(time, output) == len(spikes) == 33
