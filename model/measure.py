@@ -113,16 +113,19 @@ class Model:
 def tone_timing(parameters, frequency, cycles):
     """Step, duration and start of recording for a tone gain of whole cycles after the high-pass transient.
 
-    The step is the fitted one within 64 to 2000 steps a cycle, on an even number of picoseconds so that half
-    steps stay exact. The wait leaves 1e-3 of the transient that a release at the tone's zero crossing starts.
+    The step is the fitted one within 64 to 2000 steps a cycle, and 2000 steps a period of either high-pass
+    pole, since the held-input update reads a pole's gain high by about pi pole step. It is kept on an even
+    number of picoseconds so that half steps stay exact. A release at the tone's zero crossing starts a transient at each high-pass pole of about
+    pole/frequency of the tone; we wait until each is down to 1e-3 of the tone.
     """
-    step = min(max(parameters["TIMESTEP_S"], 1.0 / (2000.0 * frequency)), 1.0 / (64.0 * frequency))
-    step = max(2, round(step / 2e-12)) * 2e-12
     highpass = [parameters["STAGE1_HIGHPASS_HZ"], parameters["STAGE2_HIGHPASS_HZ"]]
+    step = min(max(parameters["TIMESTEP_S"], 1.0 / (2000.0 * frequency)), 1.0 / (64.0 * frequency),
+               1.0 / (2000.0 * max(highpass)))
+    step = max(2, round(step / 2e-12)) * 2e-12
     lowpass = [parameters["STAGE1_LOWPASS_HZ"], parameters["STAGE2_LOWPASS_HZ"],
                parameters["LPF_HZ_PER_AMPERE"] * parameters["ILPF_NOMINAL"]]
-    wait = max(2.0 / frequency, 20.0 / (2 * math.pi * min(lowpass)),
-               max(0.0, math.log(1e3 * max(highpass) / frequency)) / (2 * math.pi * min(highpass)))
+    wait = max([2.0 / frequency, 20.0 / (2 * math.pi * min(lowpass))]
+               + [max(0.0, math.log(1e3 * pole / frequency)) / (2 * math.pi * pole) for pole in highpass])
     duration = 200e-6 + wait + cycles / frequency
     start = max(0.0, duration - (cycles + 1) / frequency)
     return step, duration, start

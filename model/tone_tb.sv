@@ -54,10 +54,11 @@ module tone_tb;
     real duration = 20.0e-3;
     real settle_s = 200.0e-6;
     real start = 0.0;
-    string path, stimulus_path, header;
+    string path, stimulus_path;
+    reg [8 * 80 - 1:0] header;
     integer out, stimulus, released, n;
     real value;
-    bit playing;
+    bit playing, more;
 
     initial begin
         void'($value$plusargs("frequency=%g", frequency));
@@ -86,16 +87,24 @@ module tone_tb;
         // we drive half a step off the model's updates, so the two never race
         released = $rtoi(settle_s / STEP_S + 0.5);
         #(STEP_S / 2);
-        for (n = 1; playing || n * STEP_S <= duration * (1.0 + 1.0e-12); n = n + 1) begin
+        // a flag ends the stimulus rather than break, which Icarus 12 does not take
+        n = 1;
+        more = 1;
+        while (more) begin
             settle = n <= released;
             if (!playing)
                 value = settle ? 0.0 : amplitude * $sin(2.0 * PI * frequency * (n - released - 1) * STEP_S);
-            else if (n > released + 1 && $fscanf(stimulus, "%g", value) != 1) break;
-            inp = 0.5 * value;
-            inn = -0.5 * value;
-            #(STEP_S);
-            if (n * STEP_S >= start)
-                $fwrite(out, "%.12e %.9e %.9e %.9e %.9e\n", n * STEP_S, value, outp - outn, outp, outn);
+            else if (n > released + 1 && $fscanf(stimulus, "%g", value) != 1)
+                more = 0;
+            if (more) begin
+                inp = 0.5 * value;
+                inn = -0.5 * value;
+                #(STEP_S);
+                if (n * STEP_S >= start)
+                    $fwrite(out, "%.12e %.9e %.9e %.9e %.9e\n", n * STEP_S, value, outp - outn, outp, outn);
+                n = n + 1;
+                more = playing || n * STEP_S <= duration * (1.0 + 1.0e-12);
+            end
         end
 
         $fclose(out);

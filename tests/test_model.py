@@ -302,3 +302,20 @@ def test_spikes_are_counted_under_noise(gain):
     time, value, spikes = records.field_potential(rate, 1.0, seed=5, spikes=33)
     output = gain * (value + white(60e-9, rate, len(time), 9))
     assert records.count_spikes(time, output) == len(spikes) == 33
+
+
+def test_stimulus_is_played_after_settle(model, tmp_path):
+    value = 1e-3 * np.sin(np.arange(3000) / 50.0)
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("input\n" + "\n".join(f"{sample:.9e}" for sample in value) + "\n")
+    samples = model.record(noisy=False, settle=100e-6, stimulus=stimulus)
+    played = samples["time"] > 100.5e-6
+    assert np.allclose(samples["input"][played], value, rtol=1e-8, atol=1e-15)
+    assert np.all(samples["input"][~played] == value[0])
+
+
+def test_stimulus_without_header_fails(model, tmp_path):
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("1e-3\n2e-3\n")
+    with pytest.raises(MeasurementError, match="header line input"):
+        model.record(noisy=False, stimulus=stimulus)
