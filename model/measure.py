@@ -113,10 +113,10 @@ class Model:
 def tone_timing(parameters, frequency, cycles):
     """Step, duration and start of recording for a tone gain of whole cycles after the high-pass transient.
 
-    The step is the fitted one within 64 to 2000 steps a cycle, and 2000 steps a period of either high-pass
-    pole, since the held-input update reads a pole's gain high by about pi pole step. It is kept on an even
-    number of picoseconds so that half steps stay exact. A release at the tone's zero crossing starts a transient at each high-pass pole of about
-    pole/frequency of the tone; we wait until each is down to 1e-3 of the tone.
+    The step is the fitted one within 64 to 2000 steps a cycle, and at most 1/2000 of a high-pass pole's period,
+    since the held-input update reads that pole's gain high by about pi pole step. It is kept on an even number
+    of picoseconds so that half steps stay exact. A release at the tone's zero crossing starts a transient at
+    each high-pass pole of about pole/frequency of the tone; we wait until each is down to 1e-3 of the tone.
     """
     highpass = [parameters["STAGE1_HIGHPASS_HZ"], parameters["STAGE2_HIGHPASS_HZ"]]
     step = min(max(parameters["TIMESTEP_S"], 1.0 / (2000.0 * frequency)), 1.0 / (64.0 * frequency),
