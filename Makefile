@@ -22,6 +22,7 @@ setup: build/setup.stamp
 build/setup.stamp: requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@

@@ -431,14 +431,18 @@ def model_section(data, rows):
              "|---|---|---|---|---|---|---|"]
     for record in data.model_records:
         at_khz = gain_at(record.frequency, record.gain, 1e3)
-        field = ", ".join(f"{name} {number_text(value)}" for name, value in record.field_potential.items()
+        field = ", ".join(f"{name} {int(value) if float(value).is_integer() else number_text(value)}"
+                          for name, value in record.field_potential.items()
                           if isinstance(value, (int, float)) and not isinstance(value, bool))
         lines.append(f"| {record.corner} | `{record.fit_run}` | `{record.generator}` | "
                      f"{'' if at_khz is None else number_text(at_khz) + ' dB'} | "
                      f"{number_text(float(np.max(record.gain)))} dB | "
                      f"{number_text(record.thd_input_mvpp)} mVpp | {field} |")
     parts.append("The model's long records, committed under `doc/records/`, hold what would take too long on "
-                 "transistors. The gains below are read from each record's response.")
+                 "transistors. The gains below are read from each record's response. The model's only "
+                 "nonlinearity is the clip of each output at the levels that stage 2 reached when it was "
+                 "overdriven (`OUTPUT_LOW`, `OUTPUT_HIGH`), so the input for 1 % THD marks where the output "
+                 "clips. The transistor THD row at 2 mVpp stays the measure of linearity below that.")
     parts.append("\n".join(lines))
     for record in data.model_records:
         parts.append(f"![Model response at {record.corner}](model_response_{record.corner}.png)\n"

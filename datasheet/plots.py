@@ -45,13 +45,18 @@ def response_plot(root, run, responses):
     save(figure, root, "response_corners.png")
 
 
+NOISE_BAND = (10.0, 10e3)
+
+
 def noise_plot(root, run, table, parts):
     frequency = table["frequency_hz"]
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
 
-    # each trace is named with its rms over the record's band, integrated from the density
+    # each trace is named with its rms over the noise row's band, integrated from the density
+    inside = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+
     def rms(density):
-        return float(np.sqrt(np.trapezoid(density ** 2, frequency))) * 1e6
+        return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))) * 1e6
 
     axes.loglog(frequency, table["total"] * 1e9, color="black", linewidth=2,
                 label=f"total, {number_text(rms(table['total']))} uVrms")
@@ -65,7 +70,7 @@ def noise_plot(root, run, table, parts):
     axes.set_ylabel("input-referred noise (nV/sqrt(Hz))")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
-    band = f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz"
+    band = f"{NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz"
     axes.set_title(f"Input-referred noise density at {NOISE_CORNER}, rms over {band}\n{run.title}", fontsize=9)
     figure.tight_layout()
     save(figure, root, f"noise_{NOISE_CORNER}.png")

@@ -121,3 +121,7 @@ since the ``noise_ff_lowv`` row carries it, and ff_cold gave 4.09 uVrms there.
 Before the fixes of the first cut, ``ac`` at ff, 1.32 V, 0 C gave a low-pass corner of 12.3 kHz and at ff, 1.08 V,
 70 C a high-pass corner of 3.9 Hz, and the stage-1 common-mode margin was 44.9 degrees with ss transistors and bcs
 passives.
+
+``make crossings`` also collects every row's figure of these runs into ``doc/records/crossings.csv``, which the
+datasheet reads. The record committed now comes from the run of 2026-12-23 13:35 UTC, the first with the
+model bench in the configuration, and every binding and own row is met in it.

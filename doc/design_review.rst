@@ -26,7 +26,8 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
      - A pair sized for 0.15 pF of input capacitance gives 16 uVrms of flicker noise at ss_hot.
      - high
      - Pair devices of 1000 um^2 to 1500 um^2, C1 of 10 pF, input capacitance near C1/4.
-     - ``noise`` row at ss_hot.
+     - ``noise`` row at ss_hot, and the noise-density plot in ``doc/datasheet.md`` with each block's
+       contribution named (``doc/noise_ss_hot.png``, from the model bench's ``.noise`` with every generator).
    * - R3
      - White noise under-counted: fnto of 1.85, a noise gain of 1.23 or more, the folding devices and both
        pseudo-resistor sides bring the white terms alone to 5.3 uVrms.

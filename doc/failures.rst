@@ -175,3 +175,32 @@ stacked diodes and a wide follower, 0.47 V to 0.53 V.
 
 **ota2 common-mode loop in the hold phase.** With the sampling capacitors disconnected the CMFB phase margin fell
 to about 50 degrees. Fix: 0.29 pF of cap_cmim on each output; the worst was then 78.8 degrees at ff_hot.
+
+Model
+-----
+
+**A least-squares fit pulled by the skirts.** The first fit of each stage minimised the relative complex error
+over every point within 20 dB of the peak. Stage 1 has two high-pass nodes (X and the T nodes), and the lpf
+followers pass part of the signal through their gate capacitance above 50 kHz, so neither is first order at its
+ends. The fit put stage 1 at 31.50 dB against 31.29 dB and the lpf corner at 11.5 kHz against 10.3 kHz at tt,
+with a worst error of 108 %. Fix: each stage keeps its peak and its -3 dB corners, and the poles are moved until
+the fitted response has the same corners (``model/fit.py``). The model's gain then agrees within 0.01 dB.
+
+**Electrode noise in the fit.** The channel deck of the model bench first set ``noisy=0`` before the electrode
+include, whose own ``.param noisy=1`` then took over. The floor read 64 nV/sqrt(Hz) with a flat 58 nV/sqrt(Hz)
+that no block of the channel owned. Fix: the deck's own parameters come after the includes.
+
+**A transient from the operating point.** The stage-2 overdrive run first started from the operating point with
+the anchors in place and stopped at the first logic pulse with "timestep too small" on a well junction of the
+stage-2 returns, as the channel's own transient benches did before. Fix: the swing run starts from the supply
+ramp and settle pulse, and the sine starts at 1 ms.
+
+**High-pass corners below the sweep.** At ss_cold the stage-2 pole lies near 2.5 mHz, below the 1 mHz start of
+the first sweep, and the 1e15 H anchors are only 6e12 Ohm at 1 mHz, below the pseudo-resistors at 0 C. Fix:
+the model bench sweeps from 10 uHz and gives its anchors 1e21 H, still a short for the operating point. The ac
+bench keeps its 1e15 H anchors, which can only raise its high-pass figure, and its row is a maximum.
+
+**Noise fitted over part of the band.** A floor and corner fitted from 10 Hz to 2 kHz integrated to 4.71 uVrms
+at ff_hot against 5.28 uVrms from ``.noise``, because the stage-1 pseudo-resistors add a steeper rise below
+30 Hz there. Fix: the fit spans the whole band of the noise row, 10 Hz to 10 kHz, and the integrated figure
+(``fit_noise_uvrms``) comes within 4 % at every corner.

@@ -27,7 +27,8 @@ Every channel bench simulates the drawn first-stage core from its extracted netl
 n-well junctions that the extraction leaves out added by `benches/include/wells.sp`. Every other block is its
 schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C, wcs passives),
 ss_cold (ss, 1.08 V, 0 C, wcs) and ff_hot (ff, 1.32 V, 70 C, bcs). Every figure below comes from
-`signoff run signoff/channel.toml` (SIGNOFF OPEN, with only the model's row open).
+`signoff run signoff/channel.toml` (SIGNOFF PASS). The datasheet, `doc/datasheet.md`, gives every row at
+every corner, the crossings and the mismatch samples, read from the records of those runs by `make datasheet`.
 
 | figure | limit | tt | ss_hot | worst corner | netlist |
 |---|---|---|---|---|---|
@@ -50,9 +51,12 @@ ss_cold (ss, 1.08 V, 0 C, wcs) and ff_hot (ff, 1.32 V, 70 C, bcs). Every figure 
 | output offset, worst of 30 samples a corner | 20 mV | | | 6.05 mV, ff_hot | extracted core |
 | stage-1 cascode margin at ss_cold, worst of 30 samples | 50 mV | | | 67.4 mV | extracted core |
 | CMRR at 50 Hz / 1 kHz, worst of 30 samples a corner | 70 dB | | | 72.6 dB / 74.7 dB | extracted core |
+| model's gain at 1 kHz against the transistors | 0.5 dB | 0.005 dB | 0.006 dB | 0.006 dB, ss_cold | model against extracted core |
+| lpf passband gain, from the model's fit | -0.5 dB or more | -0.005 dB | -0.008 dB | -0.008 dB, ss_hot | extracted core |
+| lpf corner at twice ilpf against twice the corner | 0.9 to 1.1 | 0.947 | 0.947 | 0.942, ss_cold | extracted core |
 
 The stretch goals of 4 uVrms of noise (5.01 uVrms at ss_hot) and 82 dB of CMRR (72.6 dB at worst) are missed;
-the PSRR stretch goal of 65 dB is met. The model's gain row is not built yet. The loops bench holds the channel
+the PSRR stretch goal of 65 dB is met. The loops bench holds the channel
 itself beside its copy of both stages, and their responses differ by 0.00014 dB at most. The high-pass corner at
 ss_cold lies near the 0.01 Hz start of the sweep.
 
@@ -78,9 +82,9 @@ common mode far off at ss_cold (see `doc/failures.rst`).
 ## Using it
 
 The project needs `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of
-`requirements.txt`, and `signoff`, the machine's sign-off command, which runs the benches at every corner and
+`requirements.txt`, Icarus Verilog for the model, and `signoff`, the machine's sign-off command, which runs the benches at every corner and
 holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. The current run ends
-SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
+SIGNOFF PASS, and `signoff/pending` is empty.
 
 ```
 make sim                                   # the whole channel from power-up at tt, 1.2 V, 27 C
@@ -89,6 +93,9 @@ make test                                  # the measurement scripts' tests, the
 make layout                                # draws the first-stage core and signs it off alone (signoff/lna_core.toml)
 make mc                                    # 30 fixed-seed mismatch samples at each corner, and the psrr row's 30 at tt
 make crossings                             # the block benches at the crossings of the ranges, outside CI
+make model                                 # fits the model at CORNER, VDD and TEMP, then its Icarus testbench
+make records                               # make model, then the model's long records into doc/records
+make datasheet                             # doc/datasheet.md and its plots, from the records of make test
 ```
 
 Both commands install their Python packages first. `CORNER` takes a process (tt, ss, ff), which picks the
@@ -123,6 +130,26 @@ beside vss or an input, never beside X or an output, and the T nodes and the out
 only across the middle rows. Magic extracts no n-well capacitance, so the junction of the pair's well is added
 in every channel bench by `benches/include/wells.sp`, scaled to the drawn well.
 
+## Model
+
+`model/fieldpotential_amp.sv` is the channel's view for the processor's chip simulations, a real-number module
+with the channel's ports (`inp`, `inn`, `outp`, `outn` and `vdd` as voltages, `iref` and `ilpf` as currents in
+amperes, `settle` as logic). Each stage is a gain with a high-pass and a low-pass pole, the lpf pole is
+`LPF_HZ_PER_AMPERE` times `ilpf`, the input-referred noise is a white floor with a flicker corner from a seeded
+generator, and the supply reaches the outputs by the differential and common-mode gains at 1 kHz. While
+`settle` is high both high-pass states are held at reset. Each output is clipped at the levels that stage 2
+reached when it was overdriven, and `TIMESTEP_S` (1 us by default) sets the update rate. With `iref` below half
+its nominal value both outputs sit at 0 V.
+
+Nothing in it is typed in. The bench `model` (`model/bench.py`) runs at each corner inside `signoff run`: it
+simulates the whole channel (ac, `.noise` with every generator, supply gain), stage 1 loaded by the lpf, the
+lpf loaded by stage 2 at the default and at twice the `ilpf` current, and stage 2 loaded by the sampling
+capacitors, ac and overdriven. It fits the parameters, writes `params.json` and `params.svh` into its run folder,
+runs the model on a 1 kHz tone in Icarus and runs the self-checking testbench `model/check_tb.sv`. Its row holds
+the model's gain within 0.5 dB of the channel's transistor gain at the same corner, and two own rows hold the
+lpf's passband gain and the proportion of its corner to `ilpf`, which the model assumes. In the processor's
+simulation the module takes the parameters of the corner from that `params.svh`.
+
 ## Departures
 
 Both input pairs and the reset switches are thick-oxide sg13_hv devices, where the specification lists sg13_lv.
@@ -150,5 +177,7 @@ bias network.
 | `meas/` | measurement scripts: THD, lock-in gain, settling time, phase margin |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, run by `make crossings` outside CI |
-| `tests/` | tests of the measurement scripts, and the planted faults |
-| `doc/` | design review and design failures |
+| `model/` | the real-number SystemVerilog model, its Icarus testbenches, the fit and the model bench |
+| `datasheet/` | the datasheet generator and its plots |
+| `tests/` | tests of the measurement scripts, the fit, the model and the datasheet, and the planted faults |
+| `doc/` | datasheet, design review, design failures, and `doc/records/` with the crossings and the model's long records |
