@@ -123,5 +123,5 @@ Before the fixes of the first cut, ``ac`` at ff, 1.32 V, 0 C gave a low-pass cor
 passives.
 
 ``make crossings`` also collects every row's figure of these runs into ``doc/records/crossings.csv``, which the
-datasheet reads. The record committed now comes from the run of 2026-12-23 13:35 UTC, the first with the
-model bench in the configuration, and every binding and own row is met in it.
+datasheet reads. The record committed now comes from the run of 2026-12-23 13:35 UTC, in which every
+binding and own row is met and the noise stretch goal is missed at every crossing.
