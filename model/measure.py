@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import lockin
-from meas.waveform import MeasurementError, emit, run
+from meas.waveform import MeasurementError, emit, read_table, run
 from model.params import read_params
 
 MODEL_DIR = Path(__file__).resolve().parent
@@ -136,28 +136,10 @@ def tone_timing(parameters, frequency, cycles):
 
 def read_samples(path):
     """Columns of a tone_tb record by name; every line must hold five finite numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != SAMPLE_NAMES:
+    table = read_table(Path(path).resolve())
+    if tuple(table) != SAMPLE_NAMES:
         raise MeasurementError(f"{path}: header is not '{' '.join(SAMPLE_NAMES)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(SAMPLE_NAMES):
-            raise MeasurementError(f"{path}:{number}: {len(words)} values, expected {len(SAMPLE_NAMES)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(SAMPLE_NAMES)}
+    return table
 
 
 # figures
