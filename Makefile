@@ -5,6 +5,9 @@ VDD ?= 1.2
 TEMP ?= 27
 
 PYTHON ?= python3
+
+# TEMP is a temperature here, and some tools take TEMP from the environment as their temporary folder
+unexport TEMP
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # a process corner picks the configured corner of its passives; a configured name is taken as it is

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import subprocess
 import sys
 import tempfile
@@ -16,7 +17,6 @@ from model.params import read_params
 MODEL_DIR = Path(__file__).resolve().parent
 MODEL = MODEL_DIR / "fieldpotential_amp.sv"
 SAMPLE_NAMES = ("time", "input", "output", "outp", "outn")
-TIMEOUT_S = 600
 
 # Icarus runs
 
@@ -35,18 +35,20 @@ def compile_bench(bench, run_dir, program, overrides=None):
     return Path(program)
 
 
-def run_program(program, plusargs=(), timeout=TIMEOUT_S):
+def run_program(program, plusargs=()):
     """vvp on a compiled bench; its standard output."""
-    return _call(["vvp", "-n", str(program), *[f"+{argument}" for argument in plusargs]], "vvp", timeout)
+    return _call(["vvp", "-n", str(program), *[f"+{argument}" for argument in plusargs]], "vvp")
 
 
-def _call(command, tool, timeout=TIMEOUT_S):
+def _call(command, tool):
+    # make hands its TEMP (a temperature) to recipes, and iverilog would take it as its temporary folder
+    environment = dict(os.environ)
+    for name in ("TMPDIR", "TEMP", "TMP"):
+        environment[name] = tempfile.gettempdir()
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+        result = subprocess.run(command, capture_output=True, text=True, env=environment)
     except FileNotFoundError:
         raise MeasurementError(f"{tool} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{tool} ran out of its {timeout} s") from None
     if result.returncode != 0:
         raise MeasurementError(f"{tool} exited with {result.returncode}:\n{(result.stdout + result.stderr).strip()}")
     return result.stdout
