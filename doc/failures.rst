@@ -204,3 +204,9 @@ bench keeps its 1e15 H anchors, which can only raise its high-pass figure, and i
 at ff_hot against 5.28 uVrms from ``.noise``, because the stage-1 pseudo-resistors add a steeper rise below
 30 Hz there. Fix: the fit spans the whole band of the noise row, 10 Hz to 10 kHz, and the integrated figure
 (``fit_noise_uvrms``) comes within 4 % at every corner.
+
+**The corner's temperature as a temporary folder.** On a fresh clone, ``make model CORNER=ss VDD=1.08 TEMP=70``
+fitted the model and then stopped in iverilog with "Error opening temporary file 70/...", because make hands
+its command-line ``TEMP`` to every recipe and iverilog takes ``TEMP`` as its temporary folder. Fix: the
+Makefile keeps ``TEMP`` out of the recipes' environment, and the Icarus runs set their temporary folder
+themselves.
