@@ -208,5 +208,4 @@ at ff_hot against 5.28 uVrms from ``.noise``, because the stage-1 pseudo-resisto
 **The corner's temperature as a temporary folder.** On a fresh clone, ``make model CORNER=ss VDD=1.08 TEMP=70``
 fitted the model and then stopped in iverilog with "Error opening temporary file 70/...", because make hands
 its command-line ``TEMP`` to every recipe and iverilog takes ``TEMP`` as its temporary folder. Fix: the
-Makefile keeps ``TEMP`` out of the recipes' environment, and the Icarus runs set their temporary folder
-themselves.
+Makefile keeps ``TEMP`` out of the recipes' environment.

@@ -23,7 +23,8 @@ SWING_DRIVE = 0.3
 
 INSTANCES = ("xbias", "xlna", "xlpf", "xamp")
 
-# 6e16 Ohm at 10 uHz
+# The fit sweeps down to 10 uHz, where the benches' 1e15 H anchors are only 6e10 Ohm, far below the
+# pseudo-resistors at 0 C; 1e21 H is 6e16 Ohm there and still a short for the operating point.
 ANCHOR_HENRY = 1e21
 
 
@@ -38,11 +39,7 @@ def bench_include(root, name, present):
     """A shared bench include, keeping only what names instances of xdut that this deck holds."""
     kept = []
     for line in (root / "benches" / "include" / name).read_text().splitlines():
-        if name == "anchor_def.sp" and re.match(r"l\w* ", line):
-            # The fit sweeps down to 10 uHz, where 1e15 H is only 6e10 Ohm, far below the pseudo-resistors at
-            # 0 C. A larger anchor is still a short for the operating point.
-            kept.append(line.replace(" 1e15", f" {ANCHOR_HENRY:g}"))
-        elif line.startswith(".nodeset"):
+        if line.startswith(".nodeset"):
             entries = [entry for entry in line.split()[1:] if _present(entry, present)]
             if entries:
                 kept.append(".nodeset " + " ".join(entries))
@@ -67,8 +64,10 @@ def deck(title, header, netlist, root, present, body, control, ramp=False):
     # after the includes, so that the body's parameters take over theirs
     lines += [bench_include(root, name, present) for name in names]
     lines.append(body)
-    if not ramp and "vsup " not in body:
-        lines.append("vsup vsrc 0 dc {vdd}")
+    if not ramp:
+        lines.append(f".param anchor_henry={ANCHOR_HENRY:g}")
+        if "vsup " not in body:
+            lines.append("vsup vsrc 0 dc {vdd}")
     if ramp:
         lines += [".option method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames"]
     else:
@@ -120,7 +119,8 @@ def run_ngspice(directory, name, text):
 
 
 def printed(output, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", output, re.MULTILINE)
+    """A figure that the deck printed once, by echo ("name = value") or by meas ("name  =  value at= ...")."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
     if len(found) != 1:
         raise MeasurementError(f"the deck printed {name} {len(found)} times")
     try:
@@ -310,8 +310,8 @@ def fit_corner(directory, root, header, netlist):
     stage2 = fit.stage(*response(directory, "stage2_ac.dat", "stage2"))
     output = run_ngspice(directory, "swing", build("model fit: stage 2 overdriven after power-up",
                                                    ("xbias", "xamp"), STAGE2, SWING_CONTROL, lpf_common, ramp=True))
-    output_high = max(printed_measure(output, "output_high"), printed_measure(output, "output_high_n"))
-    output_low = min(printed_measure(output, "output_low"), printed_measure(output, "output_low_n"))
+    output_high = max(printed(output, "output_high"), printed(output, "output_high_n"))
+    output_low = min(printed(output, "output_low"), printed(output, "output_low_n"))
 
     parameters = {
         "STAGE1_GAIN": stage1["gain"],
@@ -353,13 +353,6 @@ def fit_corner(directory, root, header, netlist):
     }
     records = {"channel_ac": (frequency, channel), "noise_density": density}
     return parameters, figures, records
-
-
-def printed_measure(output, name):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasurementError(f"the measure {name} was printed {len(found)} times")
-    return float(found[0])
 
 
 def _signed(value):

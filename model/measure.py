@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import subprocess
 import sys
 import tempfile
@@ -41,12 +40,8 @@ def run_program(program, plusargs=()):
 
 
 def _call(command, tool):
-    # make hands its TEMP (a temperature) to recipes, and iverilog would take it as its temporary folder
-    environment = dict(os.environ)
-    for name in ("TMPDIR", "TEMP", "TMP"):
-        environment[name] = tempfile.gettempdir()
     try:
-        result = subprocess.run(command, capture_output=True, text=True, env=environment)
+        result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasurementError(f"{tool} is not on PATH") from None
     if result.returncode != 0:
