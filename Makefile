@@ -6,6 +6,10 @@ TEMP ?= 27
 
 PYTHON ?= python3
 
+# a pipe into tee keeps the status of the command before it
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 # TEMP is a temperature here, and some tools take TEMP from the environment as their temporary folder
 unexport TEMP
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a process corner picks the configured corner of its passives; a configured name is taken as it is
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_hot ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: setup sim test meas-test signoff gds layout plot mc crossings model model-check records datasheet
+.PHONY: setup sim test meas-test signoff gds layout plot mc crossings model model-verdict model-check records datasheet
 
 # mismatch benches at every corner, and the crossings of the ranges that CI does not run
 MC_CORNERS := tt ss_hot ss_cold ff_hot
@@ -82,8 +86,14 @@ model: setup gds
 	@test -n "$(CORNER_NAME)" || { echo "error: CORNER=$(CORNER) is not tt, ss, ff or a configured corner"; exit 1; }
 	rm -rf $(MODEL_OUT)
 	signoff sim signoff/channel.toml model --corner $(CORNER_NAME) --at vdd=$(VDD) --at temp=$(TEMP) --out $(MODEL_OUT) | tee $(MODEL_OUT).log
-	@grep -q "^row model_gain, met" $(MODEL_OUT).log || { echo "error: the model's row is not met"; exit 1; }
+	$(MAKE) --no-print-directory model-verdict MODEL_LOG=$(MODEL_OUT).log
 	$(MAKE) --no-print-directory model-check
+
+# every row of the model bench met, from its log
+model-verdict:
+	@test -s "$(MODEL_LOG)" || { echo "error: no model bench log at '$(MODEL_LOG)'"; exit 1; }
+	@if grep "^row [^ ]*, missed" $(MODEL_LOG); then echo "error: a row of the model bench is missed"; exit 1; fi
+	@grep -q "^row model_gain, met" $(MODEL_LOG) || { echo "error: the model's row is not met"; exit 1; }
 
 model-check:
 	@test -n "$(MODEL_RUN)" || { echo "error: no fitted parameters under $(MODEL_OUT)"; exit 1; }

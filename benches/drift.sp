@@ -1,0 +1,43 @@
+fieldpotential-amp drift of the differential output after the settle pulse, no input
+.include ../cells/bias.spice
+.include ../cells/pseudores.spice
+.include ../cells/lna_core.spice
+.include ../cells/ota1.spice
+.include ../cells/lpf.spice
+.include ../cells/ota2.spice
+.include ../cells/lna.spice
+.include ../cells/amp2.spice
+.include ../cells/channel.spice
+.include include/supply.sp
+.include include/electrode.sp
+.include include/load.sp
+.include include/power_up.sp
+.include include/wells_def.sp
+.include include/wells.sp
+
+* Without the logic ripple the time step can grow once the pulse is over.
+.param logic_amps=0
+.option method=gear reltol=1e-4 gmin=1e-15
+vsig sig 0 0
+xdut inp inn outp outn iref ilpf settle vddc 0 channel
+
+.save v(outp) v(outn) v(xdut.xlna.xp) v(xdut.xlna.xn) v(xdut.xlna.tp) v(xdut.xlna.tn) v(xdut.xlna.shp) v(xdut.xlna.shn)
++ v(xdut.s1p) v(xdut.s1n) v(xdut.xamp.x2p) v(xdut.xamp.x2n) v(xdut.xlna.tail)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2u 150m 0 20u
+let differential = v(outp)-v(outn)
+meas tran start find differential at=1.71m
+meas tran stop find differential at=150m
+let drift_mv = abs(stop - start)*1e3
+echo "drift_mv = $&drift_mv"
+let tdiff = v(xdut.xlna.tp)-v(xdut.xlna.tn)
+let xdiff = v(xdut.xlna.xp)-v(xdut.xlna.xn)
+let s1diff = v(xdut.s1p)-v(xdut.s1n)
+let x2diff = v(xdut.xamp.x2p)-v(xdut.xamp.x2n)
+let xcm = (v(xdut.xlna.xp)+v(xdut.xlna.xn))/2
+let tcm = (v(xdut.xlna.tp)+v(xdut.xlna.tn))/2
+wrdata drift.dat differential tdiff xdiff s1diff x2diff xcm tcm v(xdut.xlna.tail)
+.endc
+.end
