@@ -209,3 +209,28 @@ at ff_hot against 5.28 uVrms from ``.noise``, because the stage-1 pseudo-resisto
 fitted the model and then stopped in iverilog with "Error opening temporary file 70/...", because make hands
 its command-line ``TEMP`` to every recipe and iverilog takes ``TEMP`` as its temporary folder. Fix: the
 Makefile keeps ``TEMP`` out of the recipes' environment.
+
+Rebuild inside the kit's range
+------------------------------
+
+**make model passed with a missed row.** With ``tests/faults/lpf_well_on_vdd.patch`` applied, ``make model
+CORNER=tt`` printed ``row lpf_passband, missed`` and still exited 0, because the recipe piped ``signoff sim``
+through ``tee``, which gave the pipe its own status, and then looked only for the ``model_gain`` row. Fix: the
+Makefile runs every recipe in bash with ``pipefail``, and ``make model`` fails on any missed row of its log
+(``make model-verdict``, tested on that log in ``tests/test_make.py``).
+
+**The output drift after the settle pulse was the solver's.** With the first drawn core the differential output
+moved 17.8 mV in 150 ms after the pulse at ff_hot, and 0.18 mV with the schematic core. We took the same
+extracted channel without the logic ripple (``benches/drift.sp`` at ff_hot) and changed only the numerics:
+4.1 mV with a 100 us step limit, 18.0 mV with 20 us, 17.1 mV with 20 us and ``reltol=1e-6``, 14.0 mV with the
+trapezoidal rule, 80 mV with the KLU solver, and 18.0 mV with ``abstol=1e-14``. The schematic core gave 0.17 mV
+with 20 us. A figure that follows the step count and the linear solver is round-off, not the circuit. Each
+``cap_cmim`` is a 55 mOhm resistor in series with its ``cmim_core`` capacitor, and the resistor's internal node
+carries 18 S. The round-off of that conductance times 0.36 V is about 1e-15 A a node at every step, which
+integrates on the teraohm nodes. The schematic core has one such node for each capacitor (``m=50``) and the
+two halves see the same error, while the extraction has one for each of its 189 unit cells and the errors of the
+two sides differ. With the same extracted netlist and every unit written as its ``cmim_core`` alone, the drift
+fell to 0.029 mV with 20 us steps. Fix: the drift bench runs its deck through ``meas/deck.py``, which writes each
+``cap_cmim`` of the cells and the deck as its ``cmim_core`` of the same size. The T nodes ending 1.8 mV apart
+were the same error, carried to the output by (2C4 + C2 + C3)/C3. The redrawn core still mirrors the two
+halves, which the drift row then judges.
