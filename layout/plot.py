@@ -17,6 +17,7 @@ STYLE = [
     (50, 0, 0x28a0a0),   # Metal4
     (36, 0, 0x9aa0b4),   # MIM
     (126, 0, 0x5a5f73),  # TopMetal1
+    (134, 0, 0xd2a03c),  # TopMetal2
 ]
 
 view = pya.LayoutView()
@@ -34,4 +35,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(PNG, 400, 840, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(PNG, 840, 600, 0, 0, 0, pya.DBox(), False)

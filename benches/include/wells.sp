@@ -7,6 +7,6 @@ xwells4 xdut.xlna.shp 0 pseudores_well
 xwells5 xdut.xamp.shn 0 pseudores_well
 xwells6 xdut.xamp.shp 0 pseudores_well
 
-* input pairs on their tails: lna_core 80.5 um x 61.3 um (as drawn), ota2 12.1 um x 70 um
+* input pairs on their tails: lna_core 253.36 um x 39.36 um (as drawn), ota2 12.1 um x 70 um
 xwells7 xdut.xlna.tail 0 lna_pair_well
 xwells8 xdut.xamp.xota.tail 0 ota2_pair_well

@@ -14,9 +14,9 @@ xwell b sub nwell w=2.2u l=802u
 .ends pseudores_well
 
 * stage-1 input pair and its dummies (lna_core), on tail
-* The drawn well is 4938 um2 with 284 um of edge (make gds prints both); 80.5 um x 61.3 um has the same.
+* The drawn well is 9972 um2 with 585 um of edge (make gds prints both), one rectangle of 253.36 um x 39.36 um.
 .subckt lna_pair_well tail sub
-xwell tail sub nwell w=80.52u l=61.33u
+xwell tail sub nwell w=253.36u l=39.36u
 .ends lna_pair_well
 
 * ota2 input pair, on its tail

@@ -61,7 +61,7 @@ itself beside its copy of both stages, and their responses differ by 0.00014 dB 
 ss_cold lies near the 0.01 Hz start of the sweep.
 
 The drawn core alone is signed off by `signoff run signoff/lna_core.toml` (SIGNOFF PASS: DRC clean, LVS match,
-gain 43.16 dB to 43.24 dB at the four corners). The crossings of the ranges are recorded in `doc/crossings.rst`
+gain 42.80 dB to 42.90 dB at the four corners). The crossings of the ranges are recorded in `doc/crossings.rst`
 (`make crossings`), and the mismatch runs in `doc/mismatch.rst` (`make mc`).
 
 ## Ports
@@ -109,26 +109,47 @@ every channel bench simulates its extracted netlist.
 
 ![lna_core as drawn](doc/lna_core.png)
 
-The capacitors are 0.2 pF cap_cmim units, 11.5 um square: 50 for each C1, 5 for each C2 and C3, and 2 + 2 for
-C4, whose halves have their top plates on opposite T nodes. Every top plate is on X or on a T node, since the
-bottom plate carries the larger parasitic to the substrate. Each group has its centroid on the middle cell of a
-9 by 15 grid, which a ring of dummy units surrounds. The input pair, below the array in the picture, is
-split into four 10-finger instances a side, ABBA over BAAB, with a one-finger dummy at each row end.
+The capacitor array sits above the input pair. Its left half holds the positive side and its right half is the
+mirror image of the left with every net swapped, so that each coupling of xp and tp has a twin on xn and tn. The
+capacitors are 0.2 pF cap_cmim units, 11.5 um square. Each half has an 8 by 8 grid with 50 units of C1, 5 of C2,
+5 of C3, 2 of C4 and two dummies, and a ring of dummy units surrounds both halves. Every top plate is on X or on
+a T node, since the bottom plate carries the larger parasitic to the substrate. The T units fill the two top rows
+beside the axis. The C4 units face their twins across the axis, where two short links take each unit's bottom
+plate to the top plate of its twin, so the two halves of C4 have their top plates on opposite T nodes.
+
+No bus runs under the plates. Plates of one net are joined to their neighbours across the gaps, the top plates in
+TopMetal1 and the bottom plates in Metal5. The bottom-plate ports (inp, inn, tp, tn, outp, outn) leave under the
+dummy ring in Metal4, and each X reaches the pair by a Metal3 spine beside it and a TopMetal2 strap over the dummy
+ring. The only X runs side by side are the pair's straps, and the vss strap runs between them.
+
+The pair is two rows of one 152-finger sg13_hv_pmos each (10 um by 1.25 um fingers), with a dummy finger at each
+row end. Each row holds 75 units of two fingers around a shared drain, ABBA...ABA...ABBA in row 0, and row 1 is
+row 0 turned by 180 degrees about the pair's centre (BAAB...BAB...BAAB), so both devices share one centroid and
+their wiring is a turned copy. Each finger is contacted at one end and its drain leaves at the other end, so no
+strap runs over the gates. Between the rows the straps run xp, dn, vss, dp and xn, with the sources tied to an
+n-tap under each row. The schematic writes each device as 75 two-finger units (w=20u ng=2 m=75).
 
 | figure | value | source |
 |---|---|---|
-| size | 159.7 um by 338.0 um | `make gds` |
-| gain at 1 kHz, drawn core extracted | 43.24 dB tt, 43.16 dB ss_hot, 43.24 dB ss_cold, 43.21 dB ff_hot | `make layout` |
-| gain at 1 kHz, drawn devices on the schematic | 42.80 dB tt | `signoff sim signoff/lna_core.toml ac --corner tt --schematic` |
-| wiring on each T node | 149 fF (tp), 152 fF (tn) | `build/extracted/lna_core.spice` |
-| wiring on each X node | 834 fF (xp), 838 fF (xn) | `build/extracted/lna_core.spice` |
-| n-well of the pair, on tail | 4938 um2, 284 um around | `make gds` |
+| size | 265.0 um by 186.7 um | `make gds` |
+| gain at 1 kHz, drawn core extracted | 42.88 dB tt, 42.83 dB ss_hot, 42.90 dB ss_cold, 42.80 dB ff_hot | `make layout` |
+| gain at 1 kHz, drawn devices on the schematic | 42.71 dB tt | `signoff sim signoff/lna_core.toml ac --corner tt --schematic` |
+| wiring on each X node | 458 fF (xp and xn), of which 66 fF to its own input and 16 fF to the other X | `python3 layout/couplings.py` |
+| wiring on each T node | 47.5 fF (tp and tn) | `python3 layout/couplings.py` |
+| largest difference between twin couplings to tail, outp, outn, inp and inn | 0.001 fF | `python3 layout/couplings.py` |
+| n-well of the pair, on tail | 9972 um2, 585 um around | `make gds` |
 
-The extracted gain lies 0.44 dB above the schematic's. The wiring on each T node adds to the sum 2C4 + C2 + C3
-in A1, so 150 fF raises the gain by about 4 %. The buses under the plates are ordered so that the T nodes lie
-beside vss or an input, never beside X or an output, and the T nodes and the outputs are wired
-only across the middle rows. Magic extracts no n-well capacitance, so the junction of the pair's well is added
-in every channel bench by `benches/include/wells.sp`, scaled to the drawn well.
+`layout/couplings.py` reads `build/extracted/lna_core.spice` (written by `signoff extract signoff/lna_core.toml
+lna_core`) and prints every coupling of xp and tp beside its twin on xn and tn, with the difference in fF and each
+node's total. With `--limit` it fails when twins differ on a net that moves after the settle pulse by more than the
+given number of femtofarads.
+
+Most of the wiring on X belongs to the pair itself. The extraction counts the gate area as poly over the well
+(about 0.11 fF for each um of finger, 164 fF on each X) and the contact columns' fringe to the gates (about 92 fF,
+half to tail and half to the drain), whatever the routing. The rest is the plates' fringe, the pair's straps and
+the spines. The extracted gain lies 0.17 dB above the schematic's. The wiring on each T node adds to the sum
+2C4 + C2 + C3 in A1, so 150 fF raises the gain by about 4 %. Magic extracts no n-well capacitance, so the junction
+of the pair's well is added in every channel bench by `benches/include/wells.sp`, scaled to the drawn well.
 
 ## Model
 
@@ -171,7 +192,7 @@ bias network.
 
 | folder | contents |
 |---|---|
-| `layout/` | the KLayout script that draws `lna_core`, and the one that plots it |
+| `layout/` | the KLayout script that draws `lna_core`, the one that plots it, and the report of its couplings |
 | `cells/` | one SPICE subcircuit a block: leaves `bias`, `lna_core`, `ota1`, `pseudores`, `lpf`, `ota2`; parents `lna`, `amp2`, `channel` |
 | `benches/` | ngspice decks, with the shared electrode, supply, load and settle drives in `benches/include/` |
 | `meas/` | measurement scripts: THD, lock-in gain, settling time, phase margin |
