@@ -33,17 +33,17 @@ if x_error > 0.02
 end
 
 * PSP gives vds and vdss of a PMOS as source to drain, so one margin serves both types.
-* Of a series stack only the segment at the drain end saturates, so it stands for the stack.
+* Of a series stack only the segment at the drain end (lettered a) saturates, so it stands for the stack.
 let headroom_mv = 1e6
 set headroom_device = none
 
 * nmos current sources and cascodes
-foreach device xbias.xm1c xbias.xm1 xbias.xm2c xbias.xm2
-+ xlna.xota.xmfp xlna.xota.xmfn xlna.xota.xmkp xlna.xota.xmkn xlna.xota.xmcp xlna.xota.xmcn
+foreach device xbias.xm1c xbias.xm1a xbias.xm2c xbias.xm2a
++ xlna.xota.xmfpa xlna.xota.xmfna xlna.xota.xmkpa xlna.xota.xmkna xlna.xota.xmcp xlna.xota.xmcn
 + xlna.xota.xmnc xlna.xota.xmsa xlna.xota.xmlkp xlna.xota.xmlkn
-+ xlpf.xmturnc xlpf.xmturn
-+ xamp.xota.xmbn xamp.xota.xmcpn xamp.xota.xmsinkp xamp.xota.xmsinkn
-+ xamp.xota.xmcasnp xamp.xota.xmcasnn xamp.xota.xmrefs xamp.xota.xmcmtp xamp.xota.xmcmtn
++ xlpf.xmcturn xlpf.xmturna
++ xamp.xota.xmcpna xamp.xota.xmsinkpa xamp.xota.xmsinkna
++ xamp.xota.xmcasnp xamp.xota.xmcasnn xamp.xota.xmrefsa xamp.xota.xmcmtpa xamp.xota.xmcmtna
 + xamp.xota.xmshsp xamp.xota.xmshsn
   let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
   echo "margin $device $&margin_mv mV"
@@ -56,9 +56,9 @@ end
 * pmos current sources and cascodes
 foreach device xlna.xota.xmt xlna.xota.xmsp1 xlna.xota.xmsn1 xlna.xota.xmqp xlna.xota.xmqn
 + xlna.xota.xmta xlna.xota.xmtb xlna.xota.xmpn1 xlna.xota.xmpk xlna.xota.xmpa xlna.xota.xmpb
-+ xlpf.xmsrcp xlpf.xmsrcn
-+ xamp.xota.xmbp xamp.xota.xmcnp xamp.xota.xmrefp xamp.xota.xmtail xamp.xota.xmcaspp xamp.xota.xmcaspn
-+ xamp.xota.xmtopp xamp.xota.xmtopn xamp.xota.xmcmp xamp.xota.xmcmn xamp.xota.xmpw
++ xlpf.xmsrcpa xlpf.xmsrcna
++ xamp.xota.xmbpa xamp.xota.xmcnpa xamp.xota.xmrefpa xamp.xota.xmtaila xamp.xota.xmcaspp xamp.xota.xmcaspn
++ xamp.xota.xmtoppa xamp.xota.xmtopna xamp.xota.xmcmp xamp.xota.xmcmn xamp.xota.xmpwa
   let margin_mv = 1e3*(@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss])
   echo "margin $device $&margin_mv mV"
   if margin_mv < headroom_mv

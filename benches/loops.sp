@@ -95,7 +95,7 @@ iamp2_cm_n 0 d2n dc 0 ac {amp2_cm_i}
 xelectroded sig inpd innd electrode
 xdut inpd innd refp refn irefd ilpfd settle vddc 0 channel
 iirefd vddc irefd 500n
-iilpfd vddc ilpfd 5n
+iilpfd vddc ilpfd 10n
 rsmprefp refp smprefp {rsample}
 rsmprefn refn smprefn {rsample}
 xcsmprefp smprefp 0 cap_cmim w=36.46u l=36.46u

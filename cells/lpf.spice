@@ -1,26 +1,39 @@
 * lpf: pmos source followers loaded by cmim, corner set by the ilpf current
 .subckt lpf inp inn outp outn ilpf vdd vss
 
+* Every device longer than 10 um is a stack of equal segments on one gate, lettered from its drain.
+
 * mirror from ilpf
-* Stacked diodes with the pin as the cascode gate rail, so the 5 nA survives the
+* Stacked diodes with the pin as the cascode gate rail, so the 10 nA survives the
 * 0.4 V difference between pin and pbias. The pin cascode is denser than the
-* turning cascode, which holds turnmid 55 mV to 125 mV above pinmid, and the
-* input pair is dense enough to keep pinmid at 0.13 V even at ff_hot.
-xmpinc ilpf ilpf pinmid vss sg13_lv_nmos w=0.15u l=80u ng=1 $ dense cascode diode sets the rail
-xmpin pinmid pinmid vss vss sg13_lv_nmos w=0.3u l=40u ng=1 $ input diode, moderate inversion at 5 nA
-xmturnc pbias ilpf turnmid vss sg13_lv_nmos w=1u l=40u ng=1 $ 13x less dense than xmpinc
-xmturn turnmid pinmid vss vss sg13_lv_nmos w=0.3u l=40u ng=1 $ matches xmpin, 5.06 nA to 5.13 nA
-xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ long for matching at 5 nA
-xmsrcp outp pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ matches xmpdiode, 5 nA
-xmsrcn outn pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ matches xmpdiode, 5 nA
+* turning cascode, which holds turnmid above pinmid, and the input diode is
+* dense enough to keep pinmid low even at ff_hot.
+xmcpina ilpf ilpf cpin1 vss sg13_lv_nmos w=0.2u l=10u ng=1 $ dense cascode diode sets the rail
+xmcpinb cpin1 ilpf cpin2 vss sg13_lv_nmos w=0.2u l=10u ng=1
+xmcpinc cpin2 ilpf cpin3 vss sg13_lv_nmos w=0.2u l=10u ng=1
+xmcpind cpin3 ilpf pinmid vss sg13_lv_nmos w=0.2u l=10u ng=1
+xmpina pinmid pinmid pin1 vss sg13_lv_nmos w=0.3u l=10u ng=1 $ input diode, moderate inversion at 10 nA
+xmpinb pin1 pinmid vss vss sg13_lv_nmos w=0.3u l=10u ng=1
+xmcturn pbias ilpf turnmid vss sg13_lv_nmos w=0.3u l=10u ng=1 $ less dense than xmcpin
+xmturna turnmid pinmid turn1 vss sg13_lv_nmos w=0.3u l=10u ng=1 $ matches xmpin
+xmturnb turn1 pinmid vss vss sg13_lv_nmos w=0.3u l=10u ng=1
+xmpdiodea pbias pbias pdiode1 vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ 30 um, strong inversion keeps the source noise low
+xmpdiodeb pdiode1 pbias pdiode2 vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmpdiodec pdiode2 pbias vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmsrcpa outp pbias srcp1 vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ matches xmpdiode, 10 nA
+xmsrcpb srcp1 pbias srcp2 vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmsrcpc srcp2 pbias vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmsrcna outn pbias srcn1 vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ matches xmpdiode, 10 nA
+xmsrcnb srcn1 pbias srcn2 vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmsrcnc srcn2 pbias vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 
 * followers, wells tied to their sources
-xmfolp vss inp outp outp sg13_lv_pmos w=4u l=4u ng=1 $ weak inversion, leaves headroom for xmsrcp
-xmfoln vss inn outn outn sg13_lv_pmos w=4u l=4u ng=1 $ matches xmfolp
+xmfolp vss inp outp outp sg13_lv_pmos w=16u l=8u ng=2 $ weak inversion, leaves headroom for xmsrcpa; large against flicker
+xmfoln vss inn outn outn sg13_lv_pmos w=16u l=8u ng=2 $ matches xmfolp
 
 * filter capacitors, C1b of amp2 adds 2.0 pF to each
-xcp outp vss cap_cmim w=15u l=15u $ 0.34 pF, centers the corner between ss_hot and ff_cold
-xcn outn vss cap_cmim w=15u l=15u $ matches xcp
+xcp outp vss cap_cmim w=42u l=42u $ 2.7 pF, centers the corner between ss_hot and ff_cold
+xcn outn vss cap_cmim w=42u l=42u $ matches xcp
 
 * estimated wire loads
 xwoutp outp vss cparasitic c=5f

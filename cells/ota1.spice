@@ -1,11 +1,13 @@
 * ota1: folded-cascode core of stage 1, the input pair sits in lna_core
 .subckt ota1 dp dn tail outp outn senp senn shp shn ib vdd vss
 
+* Every device longer than 10 um is a stack of equal segments on one gate, lettered from its drain.
+
 * reference diode, the bias cell sinks 250 nA out of ib
 xmb ib ib vdd vdd sg13_lv_pmos w=5u l=10u $ pmos unit, 250 nA at 0.5 uA/sq keeps every source near 0.15 V vdsat
 
 * pair tail
-xmt tail ib vdd vdd sg13_lv_pmos w=5u l=10u m=28 $ 28 units, 7.0 uA
+xmt tail ib vdd vdd sg13_lv_pmos w=5u l=10u m=42 $ 42 units, 10.5 uA
 
 * output branch sources
 * Each source is four unit rows in series, eight wide. It copies the unit at
@@ -22,10 +24,23 @@ xmqp outn vbpc sp vdd sg13_lv_pmos w=4u l=1u $ weak inversion cascode, small vds
 xmqn outp vbpc sn vdd sg13_lv_pmos w=4u l=1u $ weak inversion cascode, small vdsat
 
 * folding sinks
-xmfp dp vbn vss vss sg13_lv_nmos w=3.05u l=34u m=5 $ 3.8 uA, long and dense for low noise
-xmfn dn vbn vss vss sg13_lv_nmos w=3.05u l=34u m=5 $ 3.8 uA, long and dense for low noise
-xmkp dp vcf vss vss sg13_lv_nmos w=0.5u l=12u $ half of xmdr, 0.17 to 0.24 uA from cmfb
-xmkn dn vcf vss vss sg13_lv_nmos w=0.5u l=12u $ half of xmdr, 0.17 to 0.24 uA from cmfb
+* Each sink is 10 strings of 5 segments, 4.84 um by 10 um, and its gate diode 2 strings.
+* The sinks run at about 1.2 times the gm/I of one long device, because the drain
+* segment of a stack needs more voltage over vdsat than a long device would.
+xmfpa dp vbn foldp1 vss sg13_lv_nmos w=4.84u l=10u m=10 $ 5.55 uA, long and dense for low noise
+xmfpb foldp1 vbn foldp2 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfpc foldp2 vbn foldp3 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfpd foldp3 vbn foldp4 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfpe foldp4 vbn vss vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfna dn vbn foldn1 vss sg13_lv_nmos w=4.84u l=10u m=10 $ matches xmfpa
+xmfnb foldn1 vbn foldn2 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfnc foldn2 vbn foldn3 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfnd foldn3 vbn foldn4 vss sg13_lv_nmos w=4.84u l=10u m=10
+xmfne foldn4 vbn vss vss sg13_lv_nmos w=4.84u l=10u m=10
+xmkpa dp vcf kp1 vss sg13_lv_nmos w=1u l=10u $ 0.6 of xmdr, 0.18 to 0.25 uA from cmfb
+xmkpb kp1 vcf vss vss sg13_lv_nmos w=1u l=10u
+xmkna dn vcf kn1 vss sg13_lv_nmos w=1u l=10u $ matches xmkpa
+xmknb kn1 vcf vss vss sg13_lv_nmos w=1u l=10u
 xmcp outn vbnc dp vss sg13_lv_nmos w=8u l=2u $ weak inversion, large for flicker
 xmcn outp vbnc dn vss sg13_lv_nmos w=8u l=2u $ weak inversion, large for flicker
 
@@ -39,60 +54,79 @@ xma1 cs senp ca ca sg13_lv_pmos w=28u l=1u ng=4 $ weak inversion, tail keeps 0.2
 xma2 vcf refcm ca ca sg13_lv_pmos w=28u l=1u ng=4 $ matches xma1
 xmb1 cs senn cb cb sg13_lv_pmos w=28u l=1u ng=4 $ matches xma1
 xmb2 vcf refcm cb cb sg13_lv_pmos w=28u l=1u ng=4 $ matches xma1
-xmds cs cs vss vss sg13_lv_nmos w=1u l=12u $ sense side load, holds cs at the vcf level
-xmdr vcf vcf vss vss sg13_lv_nmos w=1u l=12u $ 0.4 uA, small gate area puts the vcf pole near 4 MHz
+xmdsa cs cs ds1 vss sg13_lv_nmos w=1.667u l=10u $ sense side load, holds cs at the vcf level
+xmdsb ds1 cs vss vss sg13_lv_nmos w=1.667u l=10u
+xmdra vcf vcf dr1 vss sg13_lv_nmos w=1.667u l=10u $ 0.4 uA from the sense pairs
+xmdrb dr1 vcf vss vss sg13_lv_nmos w=1.667u l=10u
 
 * fold gate bias
-* Two rows of two units give one unit of current with four times its area, so
-* the fold current, and with it the cmfb share, holds in mismatch.
-xmpn1 vbn ib pn vdd sg13_lv_pmos w=5.12u l=10u m=2 $ 2.4 % over a unit sets 3.8 uA in the folds
-xmpn2 pn ib vdd vdd sg13_lv_pmos w=5.12u l=10u m=2 $ second row
-xmn1 vbn vbn n1 vss sg13_lv_nmos w=3.05u l=34u $ fold finger, three in series give 1:15
-xmn2 n1 vbn n2 vss sg13_lv_nmos w=3.05u l=34u $ fold finger
-xmn3 n2 vbn vss vss sg13_lv_nmos w=3.05u l=34u $ fold finger
+* Two rows of pmos give the diode current with four times the area, so the
+* fold current, and with it the cmfb share, holds in mismatch.
+xmpn1 vbn ib pn vdd sg13_lv_pmos w=5.55u l=10u m=8 $ 4.4 units, sets the fold current through the 1:5 mirror
+xmpn2 pn ib vdd vdd sg13_lv_pmos w=5.55u l=10u m=8 $ second row
+xmfda vbn vbn fd1 vss sg13_lv_nmos w=4.84u l=10u m=2 $ 2 strings of the fold unit
+xmfdb fd1 vbn fd2 vss sg13_lv_nmos w=4.84u l=10u m=2
+xmfdc fd2 vbn fd3 vss sg13_lv_nmos w=4.84u l=10u m=2
+xmfdd fd3 vbn fd4 vss sg13_lv_nmos w=4.84u l=10u m=2
+xmfde fd4 vbn vss vss sg13_lv_nmos w=4.84u l=10u m=2
 
 * cascode gate bias
 * vbnc comes from a dense diode built of short segments, whose threshold follows
 * the 2 um cascode over process. A long narrow diode drifted 40 mV between ss
 * and ff and left the folds only 9 mV to 14 mV above vdsat.
 xmpk vbnc ib vdd vdd sg13_lv_pmos w=5u l=10u $ one unit, 250 nA
-xmbk1 vbnc vbnc b1 vss sg13_lv_nmos w=1u l=4u $ segment 1 of 13, folds 65 mV to 84 mV over vdsat
-xmbk2 b1 vbnc b2 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk3 b2 vbnc b3 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk4 b3 vbnc b4 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk5 b4 vbnc b5 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk6 b5 vbnc b6 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk7 b6 vbnc b7 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk8 b7 vbnc b8 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk9 b8 vbnc b9 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk10 b9 vbnc b10 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk11 b10 vbnc b11 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk12 b11 vbnc b12 vss sg13_lv_nmos w=1u l=4u $ segment
-xmbk13 b12 vbnc vss vss sg13_lv_nmos w=1u l=4u $ segment
-xmpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=50u $ dense diode, output sources keep 0.24 V to 0.32 V
-xmnc vbpc bsink vss vss sg13_lv_nmos w=2u l=8u $ 33 to 47 nA, copies xmwb
+xmbk1 vbnc vbnc b1 vss sg13_lv_nmos w=1u l=4u $ segment 1 of 14
+xmbk2 b1 vbnc b2 vss sg13_lv_nmos w=1u l=4u
+xmbk3 b2 vbnc b3 vss sg13_lv_nmos w=1u l=4u
+xmbk4 b3 vbnc b4 vss sg13_lv_nmos w=1u l=4u
+xmbk5 b4 vbnc b5 vss sg13_lv_nmos w=1u l=4u
+xmbk6 b5 vbnc b6 vss sg13_lv_nmos w=1u l=4u
+xmbk7 b6 vbnc b7 vss sg13_lv_nmos w=1u l=4u
+xmbk8 b7 vbnc b8 vss sg13_lv_nmos w=1u l=4u
+xmbk9 b8 vbnc b9 vss sg13_lv_nmos w=1u l=4u
+xmbk10 b9 vbnc b10 vss sg13_lv_nmos w=1u l=4u
+xmbk11 b10 vbnc b11 vss sg13_lv_nmos w=1u l=4u
+xmbk12 b11 vbnc b12 vss sg13_lv_nmos w=1u l=4u
+xmbk13 b12 vbnc b13 vss sg13_lv_nmos w=1u l=4u
+xmbk14 b13 vbnc vss vss sg13_lv_nmos w=1u l=4u
+xmpca vbpc vbpc pc1 vdd sg13_lv_pmos w=0.3u l=10u $ dense diode, sets the output cascode gates
+xmpcb pc1 vbpc pc2 vdd sg13_lv_pmos w=0.3u l=10u
+xmpcc pc2 vbpc pc3 vdd sg13_lv_pmos w=0.3u l=10u
+xmpcd pc3 vbpc pc4 vdd sg13_lv_pmos w=0.3u l=10u
+xmpce pc4 vbpc vdd vdd sg13_lv_pmos w=0.3u l=10u
+xmnc vbpc bsink vss vss sg13_lv_nmos w=2u l=8u $ 33 to 46 nA, copies xmwb
 
 * common-mode reference
 * A dense nmos diode minus a weak-inversion nmos follower, so the thresholds
-* cancel. refcm rises about 1.6 mV/K, from 0.45 V at ss_cold to 0.56 V at
+* cancel. refcm rises about 1.5 mV/K, from 0.45 V at ss_cold to 0.55 V at
 * ss_hot, with the saturation voltages of the folds and cascodes it must clear.
-xmpa refg ib vdd vdd sg13_lv_pmos w=2.5u l=10u $ half unit, 130 nA
-xmga1 refg refg ga1 vss sg13_lv_nmos w=1u l=68u $ segment 1 of 4, dense; 1 um wide for matching
-xmga2 ga1 refg ga2 vss sg13_lv_nmos w=1u l=68u $ segment
-xmga3 ga2 refg ga3 vss sg13_lv_nmos w=1u l=68u $ segment
-xmga4 ga3 refg vss vss sg13_lv_nmos w=1u l=68u $ segment
+xmpa refg ib vdd vdd sg13_lv_pmos w=5u l=10u $ one unit, 250 nA
+xmgaa refg refg ga1 vss sg13_lv_nmos w=1u l=8u $ dense diode, 1 um wide for matching
+xmgab ga1 refg ga2 vss sg13_lv_nmos w=1u l=8u
+xmgac ga2 refg ga3 vss sg13_lv_nmos w=1u l=8u
+xmgad ga3 refg ga4 vss sg13_lv_nmos w=1u l=8u
+xmgae ga4 refg ga5 vss sg13_lv_nmos w=1u l=8u
+xmgaf ga5 refg ga6 vss sg13_lv_nmos w=1u l=8u
+xmgag ga6 refg ga7 vss sg13_lv_nmos w=1u l=8u
+xmgah ga7 refg ga8 vss sg13_lv_nmos w=1u l=8u
+xmgai ga8 refg ga9 vss sg13_lv_nmos w=1u l=8u
+xmgaj ga9 refg ga10 vss sg13_lv_nmos w=1u l=8u
+xmgak ga10 refg ga11 vss sg13_lv_nmos w=1u l=8u
+xmgal ga11 refg ga12 vss sg13_lv_nmos w=1u l=8u
+xmgam ga12 refg ga13 vss sg13_lv_nmos w=1u l=8u
+xmgan ga13 refg vss vss sg13_lv_nmos w=1u l=8u
 xmfa vdd refg refcm vss sg13_lv_nmos w=8u l=2u m=4 $ weak inversion, 2 um like the cascodes
 xmsa refcm bsink vss vss sg13_lv_nmos w=2u l=8u m=4 $ 135 to 180 nA
 
 * small sink bias
-xmpb bsink ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 36 nA
+xmpb bsink ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 35 nA
 xmwb bsink bsink vss vss sg13_lv_nmos w=2u l=8u $ weak inversion, sinks work from 0.12 V
 
 * output level shifters
-xmlp vdd outp shp vss sg13_lv_nmos w=0.8u l=20u $ long to keep DIBL out of the shift
-xmln vdd outn shn vss sg13_lv_nmos w=0.8u l=20u $ long to keep DIBL out of the shift
-xmlkp shp bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 33 nA
-xmlkn shn bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 33 nA
+xmlp vdd outp shp vss sg13_lv_nmos w=0.8u l=10u $ 10 um keeps DIBL out of the shift
+xmln vdd outn shn vss sg13_lv_nmos w=0.8u l=10u $ matches xmlp
+xmlkp shp bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
+xmlkn shn bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
 
 * estimated wire loads
 xw1 outp vss cparasitic c=5f

@@ -7,4 +7,4 @@ vmeas vdd vddc 0
 
 * reference currents from the chip's generators
 iiref vddc iref 500n
-iilpf vddc ilpf 5n
+iilpf vddc ilpf 10n
