@@ -19,7 +19,7 @@ xmbnd bn3 biasn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=2
 * cascode gates
 xmcnpa cascn ib cnp1 vdd sg13_lv_pmos w=2u l=8u ng=1 $ half unit, 53 nA
 xmcnpb cnp1 ib vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmcnda cascn cascn cnd1 vss sg13_lv_nmos w=0.17u l=10u ng=1 $ 60 um, low W/L puts the folds 70 mV to 130 mV over vdsat
+xmcnda cascn cascn cnd1 vss sg13_lv_nmos w=0.17u l=10u ng=1 $ 60 um, low W/L puts the folds 70 mV to 110 mV over vdsat
 xmcndb cnd1 cascn cnd2 vss sg13_lv_nmos w=0.17u l=10u ng=1
 xmcndc cnd2 cascn cnd3 vss sg13_lv_nmos w=0.17u l=10u ng=1
 xmcndd cnd3 cascn cnd4 vss sg13_lv_nmos w=0.17u l=10u ng=1
