@@ -17,11 +17,16 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 .include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
+.include include/unshunt.sp
 
-* the pseudo-resistors are near 1e12 Ohm, so gmin must sit well below their conductance
+* the corner lies as low as 0.06 mHz at ss_cold, where 1e15 H anchors would be only 4e11 Ohm
+.param anchor_henry=1e21
+
+* the pseudo-resistors are 3e12 Ohm at ff_hot and near 1e15 Ohm at ss_cold, and the corners move by less
+* than 0.1 % with gmin at 1e-18
 * With the well junctions in, Newton loses the operating point at some corners unless every node has a
-* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
-.option gmin=1e-15 rshunt=1e15
+* 1e15 Ohm path to ground, which unshunt.sp takes back out of the pseudo-resistors.
+.option gmin=1e-15 rshunt={rshunt_ohm}
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1
@@ -29,12 +34,17 @@ xdut inp inn outp outn iref ilpf settle vddc 0 channel
 
 .control
 op
-* a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
-if x_error > 0.02
-  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+* output common mode
+* The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
+* transient fallback or a common-mode loop settled in a wrong state moves them out of the port's window.
+let outcm_v = (v(outp)+v(outn))/2
+echo "outcm_v = $&outcm_v"
+if outcm_v < 0.45 or outcm_v > 0.55
+  echo "Error: no dc operating point in the normal state: output common mode $&outcm_v V"
 end
-ac dec 20 0.01 1meg
+
+* from below the lowest corner, 0.06 mHz at ss_cold
+ac dec 20 1e-6 1meg
 let response_db = db(v(outp)-v(outn))
 meas ac gain_db find response_db at=1k
 let edge = gain_db - 3
@@ -58,6 +68,18 @@ if stage1_db[0] > stage1_edge
   echo "fhp1_hz = $&fhp1_hz"
 else
   meas ac fhp1_hz when stage1_db=$&stage1_edge rise=1
+end
+
+* stage 2 alone, lpf output to the sampling capacitors
+let stage2_db = db(v(outp)-v(outn)) - db(v(xdut.fp)-v(xdut.fn))
+meas ac stage2_gain_db find stage2_db at=1k
+let stage2_edge = stage2_gain_db - 3
+if stage2_db[0] > stage2_edge
+  let fhp2_hz = real(frequency[0])
+  echo "note: fhp2_hz is an upper bound"
+  echo "fhp2_hz = $&fhp2_hz"
+else
+  meas ac fhp2_hz when stage2_db=$&stage2_edge rise=1
 end
 .endc
 .end

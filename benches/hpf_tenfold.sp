@@ -26,6 +26,9 @@ fieldpotential-amp high-pass corners with every pseudo-resistor's conductance te
 * With the well junctions in, Newton loses the operating point at some corners unless every node has a
 * 1e15 Ohm path to ground, which unshunt.sp takes back out of the pseudo-resistors.
 .option gmin=1e-15 rshunt={rshunt_ohm}
+* Sparse's Newton stalls on the operating point with the 54 copies for over 20 minutes at ff_hot, whereas KLU
+* reaches it by source stepping. Its corners differ from Sparse's by 0.1 % on the ac deck.
+.option klu itl1=100
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

@@ -61,12 +61,12 @@ xw1 x2p 0 cparasitic c=5f
 xw2 x2n 0 cparasitic c=5f
 
 * dc anchors of the copy, as in anchor.sp
-xcopyanchor1 xp shn xrxp.n1 xrxp.mid xrxp.n2 xrxp.stack anchor
-xcopyanchor2 tp shn xrtp.n1 xrtp.mid xrtp.n2 xrtp.stack anchor
-xcopyanchor3 xn shp xrxn.n1 xrxn.mid xrxn.n2 xrxn.stack anchor
-xcopyanchor4 tn shp xrtn.n1 xrtn.mid xrtn.n2 xrtn.stack anchor
-xcopyanchor5 x2p sh2n xrp.n1 xrp.mid xrp.n2 xrp.stack anchor
-xcopyanchor6 x2n sh2p xrn.n1 xrn.mid xrn.n2 xrn.stack anchor
+xcopyanchor1 xp shn xrxp.n1 xrxp.n2 xrxp.n3 xrxp.stack1 xrxp.stack2 xrxp.stack3 xrxp.stack4 anchor
+xcopyanchor2 tp shn xrtp.n1 xrtp.n2 xrtp.n3 xrtp.stack1 xrtp.stack2 xrtp.stack3 xrtp.stack4 anchor
+xcopyanchor3 xn shp xrxn.n1 xrxn.n2 xrxn.n3 xrxn.stack1 xrxn.stack2 xrxn.stack3 xrxn.stack4 anchor
+xcopyanchor4 tn shp xrtn.n1 xrtn.n2 xrtn.n3 xrtn.stack1 xrtn.stack2 xrtn.stack3 xrtn.stack4 anchor
+xcopyanchor5 x2p sh2n xrp.n1 xrp.n2 xrp.n3 xrp.stack1 xrp.stack2 xrp.stack3 xrp.stack4 anchor
+xcopyanchor6 x2n sh2p xrn.n1 xrn.n2 xrn.n3 xrn.stack1 xrn.stack2 xrn.stack3 xrn.stack4 anchor
 
 * first guess for the copy's returns, as in anchor.sp
 .nodeset v(shn)=0.25 v(shp)=0.25 v(sh2n)=0.2 v(sh2p)=0.2

@@ -29,14 +29,26 @@ xdut inp inn outp outn iref ilpf settle vddc 0 channel
 
 .control
 op
-* a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
-if x_error > 0.02
-  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+* output common mode
+* The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
+* transient fallback or a common-mode loop settled in a wrong state moves them out of the port's window.
+let outcm_v = (v(outp)+v(outn))/2
+echo "outcm_v = $&outcm_v"
+if outcm_v < 0.45 or outcm_v > 0.55
+  echo "Error: no dc operating point in the normal state: output common mode $&outcm_v V"
 end
-* dc current that X draws through its anchor: the pair's gate current, the junctions on X and the rshunt share
-* It reads the net, not a device, so it holds with the drawn core extracted.
-let x_leak_a = l.xanchor1.la#branch
+* dc current that the devices on X draw at its return
+* The anchor's branch current cannot serve: the 55 mOhm plate resistors of the kit's mim capacitors on X
+* leave it about a picoampere of rounding. PSP reports the currents of its inner drain, which is the lower
+* terminal of a pmos and the higher of an nmos, and those of a pmos with their sign turned, and the fixed
+* 1e-15 S of each device is added. The pair's hv gate draws no current in the kit's model.
+let up = v(xdut.xlna.xp) ge v(xdut.xlna.xrxp.n1)
+let chain = 1e-15*(v(xdut.xlna.xp)-v(xdut.xlna.xrxp.n1)) - up*@n.xdut.xlna.xrxp.xm1.nsg13_hv_pmos[ise]
++ - (1-up)*@n.xdut.xlna.xrxp.xm1.nsg13_hv_pmos[ide]
+let up = v(xdut.xlna.xp) ge v(xdut.xlna.xrxp.stack1)
+let switch = 1e-15*(v(xdut.xlna.xp)-v(xdut.xlna.xrxp.stack1)) + up*@n.xdut.xlna.xrxp.xs1.nsg13_hv_nmos[ide]
++ + (1-up)*@n.xdut.xlna.xrxp.xs1.nsg13_hv_nmos[ise]
+let x_leak_a = chain + switch
 echo "x_leak_a = $&x_leak_a"
 noise v(outp,outn) vsig dec 50 10 10k
 let noise_uvrms = inoise_total*1e6

@@ -27,8 +27,10 @@ cclose close_a 0 15p
 
 .control
 * 0.05 V across each way
-* The switch current is that of its device at a. The PSP model adds a fixed 1e-15 S between drain and
-* source of every device outside its reported currents, and at ss_cold that term is most of the switch.
+* Each current is that of the device at a, its junction included. The PSP model adds a fixed 1e-15 S
+* between drain and source of every device outside its reported currents, so that term is added here.
+* PSP reports the currents of its inner drain, which is the lower terminal of a pmos and the higher of
+* an nmos, and those of a pmos with their sign turned.
 * A transient fallback leaves the chain's inner nodes outside the span of a and b, so such a run is refused.
 set pass = 0
 foreach way below above
@@ -42,17 +44,21 @@ foreach way below above
   let highest = (v(open_a)+v(open_b)+abs(v(open_a)-v(open_b)))/2 + 1m
   let inner = vector(3)
   let inner[0] = v(xopen.n1)
-  let inner[1] = v(xopen.mid)
-  let inner[2] = v(xopen.n2)
+  let inner[1] = v(xopen.n2)
+  let inner[2] = v(xopen.n3)
   if vecmin(inner) < lowest or vecmax(inner) > highest
     echo "Error: no dc operating point: the inner nodes leave the span of a and b"
   end
   let total = abs(i(vopen_a))
-  let switch = abs(@n.xopen.xs1.nsg13_hv_nmos[ide] + 1e-15*(v(open_a)-v(xopen.stack)))
+  let up = v(open_a) ge v(xopen.n1)
+  let chain = abs(1e-15*(v(open_a)-v(xopen.n1)) - up*@n.xopen.xm1.nsg13_hv_pmos[ise] - (1-up)*@n.xopen.xm1.nsg13_hv_pmos[ide])
+  let up = v(open_a) ge v(xopen.stack1)
+  let switch = abs(1e-15*(v(open_a)-v(xopen.stack1)) + up*@n.xopen.xs1.nsg13_hv_nmos[ide] + (1-up)*@n.xopen.xs1.nsg13_hv_nmos[ise])
+  let junction_fa = abs(@n.xopen.xs1.nsg13_hv_nmos[ijd])*1e15
   let r_eff = 0.05/total/1e9
   let r_switch = 0.05/switch/1e9
-  let ratio = abs(total - switch)/switch
-  echo "a $way b: effective $&r_eff GOhm, switch $&r_switch GOhm, ratio $&ratio"
+  let ratio = chain/switch
+  echo "a $way b: effective $&r_eff GOhm, switch $&r_switch GOhm, ratio $&ratio, switch junction $&junction_fa fA"
   set r_eff_$way = "$&r_eff"
   set r_switch_$way = "$&r_switch"
   set ratio_$way = "$&ratio"
@@ -79,7 +85,7 @@ echo "offset_mv = $&offset_mv"
 * settling to 1 mV
 * Coarser current tolerance for this run alone, whose currents are near a microampere.
 option abstol=1e-12
-tran 0.1u 200u 0 0.2u
+tran 0.2u 700u 0 0.5u
 let error = abs(v(close_a)-v(close_b))
 meas tran settle_time when error=1m fall=1
 let settle_us = (settle_time - 1u)*1e6

@@ -5,16 +5,23 @@
 * The wells sit on b, which the level-shift follower drives, so their leakage to the substrate never
 * reaches a. The gates sit on b too, because a gate on an inner node puts its gate-to-well capacitance
 * there and shorts that node to b from about 10 Hz, which brings back the noise of the first device alone.
-* Note that the chain is not symmetric. At 50 mV it conducts about three times more with a above b than
-* below, so a large output swing pulls X down a little (7 mV at 36 mV amplitude, ff_hot).
-xm1 a b n1 b sg13_lv_pmos w=0.15u l=800u ng=1 $ longest next to a, keeps the leakage of the inner diffusions away from it
-xm2 mid b n1 b sg13_lv_pmos w=0.15u l=400u ng=1 $ xm2 to xm4 fill a second 800 um row
-xm3 mid b n2 b sg13_lv_pmos w=0.15u l=200u ng=1 $ short, behind xm1
-xm4 b b n2 b sg13_lv_pmos w=0.15u l=200u ng=1 $ matches xm3
+* Thick oxide, because a thin-oxide gate leaks tens of femtoamperes onto a at 70 C, and the hv pmos none.
+* Note that the chain is not symmetric. At 50 mV it conducts about five times more with a above b than
+* below, so a large output swing pulls X down a little.
+xm1 a b n1 b sg13_hv_pmos w=0.3u l=10u ng=1 $ narrowest and longest of the range, 3e12 Ohm for the chain at ff_hot
+xm2 n2 b n1 b sg13_hv_pmos w=0.3u l=10u ng=1 $ back to back with xm1
+xm3 n2 b n3 b sg13_hv_pmos w=0.3u l=10u ng=1 $ matches xm1
+xm4 b b n3 b sg13_hv_pmos w=0.3u l=10u ng=1 $ back to back with xm3
 
-* reset switch, two in series
-xs1 a settle stack vss sg13_hv_nmos w=0.3u l=5u ng=1 $ 10 um in all, 11x the pseudo-resistance at 0.05 V and ff_hot
-xs2 stack settle b vss sg13_hv_nmos w=0.3u l=5u ng=1 $ halves the model's fixed 1e-15 S, which caps one device at 1e15 Ohm
+* reset switch, five in series
+* The open switch leaks by its channel at the bottom of the window and by the junctions of its inner
+* nodes, which pull those nodes down and draw from a through xs1. Four devices stay only 12 times below
+* the chain at ff_hot and six take over 600 us to settle 15 pF at ss_cold.
+xs1 a settle stack1 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ 50 um in all, 20 times below the chain at ff_hot
+xs2 stack1 settle stack2 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1
+xs3 stack2 settle stack3 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1
+xs4 stack3 settle stack4 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1
+xs5 stack4 settle b vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1, settles 15 pF in 510 us at ss_cold
 
 * estimated wire loads
 xwa a vss cparasitic c=1f

@@ -4,10 +4,13 @@
 * In a transient from a ramp the anchors stay open: 1 mV across 1e15 H for 10 ms builds 1e-17 A.
 * a deck that sweeps far below 1 Hz can raise anchor_henry after this include
 .param anchor_henry=1e15
-.subckt anchor a b n1 mid n2 stack
+.subckt anchor a b n1 n2 n3 stack1 stack2 stack3 stack4
 la a b {anchor_henry}
 l1 n1 a {anchor_henry}
-l2 mid a {anchor_henry}
-l3 n2 a {anchor_henry}
-l4 stack a {anchor_henry}
+l2 n2 a {anchor_henry}
+l3 n3 a {anchor_henry}
+l4 stack1 a {anchor_henry}
+l5 stack2 a {anchor_henry}
+l6 stack3 a {anchor_henry}
+l7 stack4 a {anchor_henry}
 .ends anchor

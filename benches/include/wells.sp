@@ -1,5 +1,5 @@
 * n-well junctions on the channel instance xdut (wells_def.sp)
-* pseudo-resistors xrxp, xrtp, xrxn, xrtn, xrp and xrn, each a 2.2 um x 802 um well on its return
+* pseudo-resistors xrxp, xrtp, xrxn, xrtn, xrp and xrn, each a 2.6 um x 44 um well on its return
 xwells1 xdut.xlna.shn 0 pseudores_well
 xwells2 xdut.xlna.shn 0 pseudores_well
 xwells3 xdut.xlna.shp 0 pseudores_well

@@ -7,10 +7,11 @@ xjunction well sub ddnwpsub w={w} l={l}
 .ends nwell
 
 * pseudores, its well on the return b
-* Two rows of about 801 um (xm1 alone, then xm2 to xm4 end to end) and a tie row along them, so that no
-* device is more than 20 um from a tie (LU.a): 2.2 um x 802 um drawn (NW.c 0.31 um, NW.e 0.24 um).
+* The four 10 um devices end to end in one row of about 42.5 um, a tie row along them so that no device is
+* more than 20 um from a tie (LU.a), and the gates strapped to the tie across the field between them:
+* 2.6 um x 44 um drawn (NW.c1 and NW.e1 0.62 um inside ThickGateOx).
 .subckt pseudores_well b sub
-xwell b sub nwell w=2.2u l=802u
+xwell b sub nwell w=2.6u l=44u
 .ends pseudores_well
 
 * stage-1 input pair and its dummies (lna_core), on tail
