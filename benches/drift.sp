@@ -14,9 +14,14 @@ fieldpotential-amp drift of the differential output after the settle pulse, no i
 .include include/power_up.sp
 .include include/wells_def.sp
 .include include/wells.sp
+* nine more copies of every pseudo-resistor, so that the record of five high-pass time constants fits in CI
+.if (tenfold == 1)
+.include include/tenfold.sp
+.endif
 
 * Without the logic ripple the time step can grow once the pulse is over.
 .param logic_amps=0
+.csparam record={record}
 .option method=gear reltol=1e-4 gmin=1e-15
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
@@ -26,10 +31,11 @@ xdut inp inn outp outn iref ilpf settle vddc 0 channel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2u 150m 0 20u
+tran 2u $&record 0 20u
 let differential = v(outp)-v(outn)
+* from 1 ms after the pulse to the end of the record
 meas tran start find differential at=1.71m
-meas tran stop find differential at=150m
+let stop = differential[length(differential)-1]
 let drift_mv = abs(stop - start)*1e3
 echo "drift_mv = $&drift_mv"
 let tdiff = v(xdut.xlna.tp)-v(xdut.xlna.tn)

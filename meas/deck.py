@@ -48,8 +48,10 @@ def defined(text):
     return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
 
 
-def compose(deck, header, netlist):
-    """The deck's includes inlined, less the cells that the netlist already holds, after header and netlist."""
+def compose(deck, header, netlist, defaults=()):
+    """The deck's includes inlined, less the cells that the netlist already holds, after header and netlist.
+
+    Each default is a parameter set ahead of the header, so that a value that signoff passes takes over."""
     cells = netlist.read_text()
     present = defined(cells)
     lines = deck.read_text().splitlines()
@@ -66,13 +68,24 @@ def compose(deck, header, netlist):
         if defined(text) and defined(text) <= present:
             continue
         body += [f"* {match.group(1)}", text]
-    return "\n".join([lines[0], f".include {header}", plain_capacitors(cells), plain_capacitors("\n".join(body))])
+    params = [f".param {name}={value}" for name, value in defaults]
+    return "\n".join([lines[0], *params, f".include {header}", plain_capacitors(cells),
+                      plain_capacitors("\n".join(body))])
+
+
+def default(text):
+    name, _, value = text.partition("=")
+    if not re.fullmatch(r"[a-z_]\w*", name, re.IGNORECASE) or not value:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=VALUE")
+    return name, value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
     parser.add_argument("--figure", action="append", required=True, help="a figure that the deck prints once")
+    parser.add_argument("--default", action="append", type=default, default=[], metavar="NAME=VALUE",
+                        help="a parameter of the deck, unless signoff passes it")
     options = parser.parse_args(argv)
 
     try:
@@ -82,7 +95,7 @@ def main(argv=None):
     except KeyError as missing:
         raise MeasurementError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
     try:
-        text = compose(options.deck.resolve(), header, netlist)
+        text = compose(options.deck.resolve(), header, netlist, options.default)
     except OSError as error:
         raise MeasurementError(str(error)) from None
     path = directory / "run.sp"

@@ -68,3 +68,17 @@ def test_outside_signoff_fails(monkeypatch, tmp_path):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_DIR is not set"):
         deck.main([str(tmp_path / "bench.sp"), "--figure", "drift_mv"])
+
+
+def test_defaults_stand_ahead_of_the_header(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\nr1 a 0 {record}\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    lines = deck.compose(bench, "header.spice", netlist, [("record", "0.5"), ("tenfold", "1")]).splitlines()
+    assert lines[:4] == ["title", ".param record=0.5", ".param tenfold=1", ".include header.spice"]
+
+
+def test_garbled_default_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        deck.main([str(tmp_path / "bench.sp"), "--figure", "drift_mv", "--default", "record"])
