@@ -17,7 +17,6 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 .include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
-.include include/unshunt.sp
 
 * the corner lies as low as 0.06 mHz at ss_cold, where 1e15 H anchors would be only 4e11 Ohm
 .param anchor_henry=1e21
@@ -25,8 +24,8 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 * the pseudo-resistors are 3e12 Ohm at ff_hot and near 1e15 Ohm at ss_cold, and the corners move by less
 * than 0.1 % with gmin at 1e-18
 * With the well junctions in, Newton loses the operating point at some corners unless every node has a
-* 1e15 Ohm path to ground, which unshunt.sp takes back out of the pseudo-resistors.
-.option gmin=1e-15 rshunt={rshunt_ohm}
+* 1e15 Ohm path to ground. That path only adds to each chain's conductance, so it can raise a corner, never hide one.
+.option gmin=1e-15 rshunt=1e15
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

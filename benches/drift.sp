@@ -16,8 +16,13 @@ fieldpotential-amp drift of the differential output after the settle pulse, no i
 .include include/wells.sp
 * nine more copies of every pseudo-resistor, so that the record of five high-pass time constants fits in CI
 .if (tenfold == 1)
+.include include/anchor_def.sp
 .include include/tenfold.sp
 .endif
+* The copies' anchors matter only in the operating point at the start, where every node is at 0 V. In the
+* record 50 mV across 1e15 H for 0.5 s builds 2.5e-17 A, under 1 % of what ten chains carry at 5 mV and
+* ff_hot. At 1e21 H the time step collapsed 10 ns into the ramp.
+.param anchor_henry=1e15
 
 * Without the logic ripple the time step can grow once the pulse is over.
 .param logic_amps=0

@@ -17,18 +17,15 @@ fieldpotential-amp high-pass corners with every pseudo-resistor's conductance te
 .include include/guess.sp
 .include include/wells_def.sp
 .include include/wells.sp
-.include include/unshunt.sp
 .include include/tenfold.sp
 
 * the corner lies as low as 1 mHz at ss_cold, where 1e15 H anchors would be only 6e12 Ohm
 .param anchor_henry=1e21
 
-* With the well junctions in, Newton loses the operating point at some corners unless every node has a
-* 1e15 Ohm path to ground, which unshunt.sp takes back out of the pseudo-resistors.
-.option gmin=1e-15 rshunt={rshunt_ohm}
-* Sparse's Newton stalls on the operating point with the 54 copies for over 20 minutes at ff_hot, whereas KLU
-* reaches it by source stepping. Its corners differ from Sparse's by 0.1 % on the ac deck.
-.option klu itl1=100
+* With the well junctions in, Newton loses the operating point unless every node has a path to ground.
+* Here 1e14 Ohm: at ff_hot ten chains in parallel conduct about 3e-12 S, thirty times more, and the path
+* only adds to each chain's conductance, so it can raise the corner, never hide one.
+.option gmin=1e-14 rshunt=1e14
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

@@ -20,7 +20,7 @@ fieldpotential-amp settled levels of X, T and X2, where the currents into each n
 * The inner nodes of the chains and switches float on the model's fixed 1e-15 S a device, so on those
 * nodes a negative 1e15 Ohm cancels that path exactly.
 .param rshunt_ohm=1e15
-.option gmin=1e-18 abstol=1e-18 rshunt={rshunt_ohm}
+.option gmin=1e-18 abstol=1e-18 rshunt=1e15
 .subckt unshunt n1 n2 n3 stack1 stack2 stack3 stack4
 r1 n1 0 {-rshunt_ohm}
 r2 n2 0 {-rshunt_ohm}

@@ -18,13 +18,13 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include include/wells_def.sp
 .include include/wells.sp
 
-* With the well junctions in, Newton loses the operating point at some corners unless every node has a
-* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
-.option gmin=1e-15 rshunt=1e15
-.param sig_ac=1 lna_dm_v=0 lna_dm_i=0 lna_cm_v=0 lna_cm_i=0 amp2_dm_v=0 amp2_dm_i=0 amp2_cm_v=0 amp2_cm_i=0
+* The loops are read from 1 kHz, where 1e-12 S on a node is a millionth of what its capacitors carry, so the
+* simulator's default gmin and a 1e12 Ohm path from every node to ground change no loop. Below 1 Hz they
+* move the copy and the channel alike. At 1e-15 S every analysis needed gmin stepping, over 35 s each.
+.option gmin=1e-12 rshunt=1e12 itl1=50
 
 vsup vsrc 0 {vdd}
-vsig sig 0 dc 0 ac {sig_ac}
+vsig sig 0 dc 0 ac 1
 
 * the channel drawn out of its parents to reach the break points
 * each break: a series voltage probe (load side minus driver side) and a current injected on the driver side
@@ -38,14 +38,14 @@ xrtp tp shn settle 0 pseudores
 xrxn xn shp settle 0 pseudores
 xrtn tn shp settle 0 pseudores
 
-vlna_dm_p s1p d1p dc 0 ac {lna_dm_v}
-vlna_dm_n s1n d1n dc 0 ac {-lna_dm_v}
-ilna_dm_p 0 d1p dc 0 ac {lna_dm_i}
-ilna_dm_n 0 d1n dc 0 ac {-lna_dm_i}
-vlna_cm_p c1p d1p dc 0 ac {lna_cm_v}
-vlna_cm_n c1n d1n dc 0 ac {lna_cm_v}
-ilna_cm_p 0 d1p dc 0 ac {lna_cm_i}
-ilna_cm_n 0 d1n dc 0 ac {lna_cm_i}
+vlna_dm_p s1p d1p dc 0 ac 0
+vlna_dm_n s1n d1n dc 0 ac 0
+ilna_dm_p 0 d1p dc 0 ac 0
+ilna_dm_n 0 d1n dc 0 ac 0
+vlna_cm_p c1p d1p dc 0 ac 0
+vlna_cm_n c1n d1n dc 0 ac 0
+ilna_cm_p 0 d1p dc 0 ac 0
+ilna_cm_n 0 d1n dc 0 ac 0
 
 xlpf s1p s1n fp fn ilpf vddc 0 lpf
 
@@ -69,7 +69,7 @@ xcopyanchor5 x2p sh2n xrp.n1 xrp.n2 xrp.n3 xrp.stack1 xrp.stack2 xrp.stack3 xrp.
 xcopyanchor6 x2n sh2p xrn.n1 xrn.n2 xrn.n3 xrn.stack1 xrn.stack2 xrn.stack3 xrn.stack4 anchor
 
 * first guess for the copy's returns, as in anchor.sp
-.nodeset v(shn)=0.25 v(shp)=0.25 v(sh2n)=0.2 v(sh2p)=0.2
+.nodeset v(shn)=0.2 v(shp)=0.2 v(sh2n)=0.2 v(sh2p)=0.2 v(xota1.upp)=0.85 v(xota1.upn)=0.85
 
 * well junctions of the copy, as in wells.sp
 xcopywells1 shn 0 pseudores_well
@@ -81,14 +81,14 @@ xcopywells6 sh2p 0 pseudores_well
 xcopywells7 tail 0 lna_pair_well
 xcopywells8 xota2.tail 0 ota2_pair_well
 
-vamp2_dm_p outp d2p dc 0 ac {amp2_dm_v}
-vamp2_dm_n outn d2n dc 0 ac {-amp2_dm_v}
-iamp2_dm_p 0 d2p dc 0 ac {amp2_dm_i}
-iamp2_dm_n 0 d2n dc 0 ac {-amp2_dm_i}
-vamp2_cm_p c2p d2p dc 0 ac {amp2_cm_v}
-vamp2_cm_n c2n d2n dc 0 ac {amp2_cm_v}
-iamp2_cm_p 0 d2p dc 0 ac {amp2_cm_i}
-iamp2_cm_n 0 d2n dc 0 ac {amp2_cm_i}
+vamp2_dm_p outp d2p dc 0 ac 0
+vamp2_dm_n outn d2n dc 0 ac 0
+iamp2_dm_p 0 d2p dc 0 ac 0
+iamp2_dm_n 0 d2n dc 0 ac 0
+vamp2_cm_p c2p d2p dc 0 ac 0
+vamp2_cm_n c2n d2n dc 0 ac 0
+iamp2_cm_p 0 d2p dc 0 ac 0
+iamp2_cm_n 0 d2n dc 0 ac 0
 
 * the channel itself beside the copy, with its own electrodes, references and load
 * A copy that no longer matches lna and amp2 shows as a difference of their responses.
@@ -106,11 +106,18 @@ set wr_singlescale
 set wr_vecnames
 
 op
-* a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xp)-v(shn)) + abs(v(x2p)-v(sh2n)) + abs(v(xdut.xlna.xp)-v(xdut.xlna.shn))
-if x_error > 0.02
-  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+* output common mode of both
+* The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
+* transient fallback or a common-mode loop settled in a wrong state moves them out of the port's window.
+let outcm_v = (v(outp)+v(outn))/2
+let refcm_v = (v(refp)+v(refn))/2
+echo "outcm_v = $&outcm_v"
+if outcm_v < 0.45 or outcm_v > 0.55 or refcm_v < 0.45 or refcm_v > 0.55
+  echo "Error: no dc operating point in the normal state: output common modes $&outcm_v V and $&refcm_v V"
 end
+
+* Each break is driven by changing its source's ac value in place, which leaves the dc solution as it
+* is: every ac below starts Newton from the solution found above and needs no stepping again.
 
 * closed-loop response of the copy against the channel, every break closed
 ac dec 10 0.1 1meg
@@ -118,66 +125,77 @@ let copy_db = db(v(outp)-v(outn))
 let channel_db = db(v(refp)-v(refn))
 let copy_error_db = vecmax(abs(copy_db - channel_db))
 echo "copy_error_db = $&copy_error_db"
-alterparam sig_ac=0
+alter @vsig[acmag] = 0
 
 * stage 1, differential: voltage, then current injection
-alterparam lna_dm_v=1
-reset
+alter @vlna_dm_p[acmag] = 1
+alter @vlna_dm_n[acmag] = -1
 ac dec 20 1k 1g
 let tv = -(v(d1p)-v(d1n))/(v(s1p)-v(s1n))
 wrdata lna_dm_tv tv
-alterparam lna_dm_v=0
-alterparam lna_dm_i=1
-reset
+alter @vlna_dm_p[acmag] = 0
+alter @vlna_dm_n[acmag] = 0
+alter @ilna_dm_p[acmag] = 1
+alter @ilna_dm_n[acmag] = -1
 ac dec 20 1k 1g
 let ti = 2/(i(vlna_dm_n)-i(vlna_dm_p)) - 1
 wrdata lna_dm_ti ti
-alterparam lna_dm_i=0
+alter @ilna_dm_p[acmag] = 0
+alter @ilna_dm_n[acmag] = 0
 
 * stage 1, common mode
-alterparam lna_cm_v=1
-reset
+alter @vlna_cm_p[acmag] = 1
+alter @vlna_cm_n[acmag] = 1
 ac dec 20 1k 1g
 let tv = -(v(d1p)+v(d1n))/(v(c1p)+v(c1n))
 wrdata lna_cm_tv tv
-alterparam lna_cm_v=0
-alterparam lna_cm_i=1
-reset
+alter @vlna_cm_p[acmag] = 0
+alter @vlna_cm_n[acmag] = 0
+alter @ilna_cm_p[acmag] = 1
+alter @ilna_cm_n[acmag] = 1
 ac dec 20 1k 1g
 let ti = 2/(-i(vlna_cm_p)-i(vlna_cm_n)) - 1
 wrdata lna_cm_ti ti
-alterparam lna_cm_i=0
+alter @ilna_cm_p[acmag] = 0
+alter @ilna_cm_n[acmag] = 0
 
 * stage 2 with the sampling capacitors, then in the hold phase without them
 foreach load connected open
-  alterparam amp2_dm_v=1
-  reset
+  alter @vamp2_dm_p[acmag] = 1
+  alter @vamp2_dm_n[acmag] = -1
   ac dec 20 1k 1g
   let tv = -(v(d2p)-v(d2n))/(v(outp)-v(outn))
   wrdata amp2_dm_tv_$load tv
-  alterparam amp2_dm_v=0
-  alterparam amp2_dm_i=1
-  reset
+  alter @vamp2_dm_p[acmag] = 0
+  alter @vamp2_dm_n[acmag] = 0
+  alter @iamp2_dm_p[acmag] = 1
+  alter @iamp2_dm_n[acmag] = -1
   ac dec 20 1k 1g
   let ti = 2/(i(vamp2_dm_n)-i(vamp2_dm_p)) - 1
   wrdata amp2_dm_ti_$load ti
-  alterparam amp2_dm_i=0
+  alter @iamp2_dm_p[acmag] = 0
+  alter @iamp2_dm_n[acmag] = 0
 
-  alterparam amp2_cm_v=1
-  reset
+  alter @vamp2_cm_p[acmag] = 1
+  alter @vamp2_cm_n[acmag] = 1
   ac dec 20 1k 1g
   let tv = -(v(d2p)+v(d2n))/(v(c2p)+v(c2n))
   wrdata amp2_cm_tv_$load tv
-  alterparam amp2_cm_v=0
-  alterparam amp2_cm_i=1
-  reset
+  alter @vamp2_cm_p[acmag] = 0
+  alter @vamp2_cm_n[acmag] = 0
+  alter @iamp2_cm_p[acmag] = 1
+  alter @iamp2_cm_n[acmag] = 1
   ac dec 20 1k 1g
   let ti = 2/(-i(vamp2_cm_p)-i(vamp2_cm_n)) - 1
   wrdata amp2_cm_ti_$load ti
-  alterparam amp2_cm_i=0
+  alter @iamp2_cm_p[acmag] = 0
+  alter @iamp2_cm_n[acmag] = 0
 
-  * the second pass is the hold phase
-  alterparam rsample=1e9
+  * the second pass is the hold phase: the sampling resistors carry no dc current, so the solution stands
+  alter rsmpp = 1e9
+  alter rsmpn = 1e9
+  alter rsmprefp = 1e9
+  alter rsmprefn = 1e9
 end
 .endc
 .end

@@ -123,8 +123,15 @@ xmpb bsink ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 35 nA
 xmwb bsink bsink vss vss sg13_lv_nmos w=2u l=8u $ weak inversion, sinks work from 0.12 V
 
 * output level shifters
-xmlp vdd outp shp vss sg13_lv_nmos w=0.8u l=10u $ 10 um keeps DIBL out of the shift
-xmln vdd outn shn vss sg13_lv_nmos w=0.8u l=10u $ matches xmlp
+* Each output goes up by the VSG of an lv pmos follower, then down by the VGS of an hv nmos follower.
+* Both thresholds fall with temperature and move together over process, so the shift holds at about
+* 0.35 V where one nmos follower alone moved 0.12 V between ss_cold and ff_hot and left X above its window.
+xmupa upp ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 35 nA, a tenth of the unit
+xmupn upn ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ matches xmupa
+xmfup vss outp upp upp sg13_lv_pmos w=5u l=10u $ up-shift, its own well on its source
+xmfun vss outn upn upn sg13_lv_pmos w=5u l=10u $ matches xmfup
+xmlp vdd upp shp vss sg13_hv_nmos w=1.5u l=10u $ down-shift, thick oxide for the higher threshold
+xmln vdd upn shn vss sg13_hv_nmos w=1.5u l=10u $ matches xmlp
 xmlkp shp bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
 xmlkn shn bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
 
