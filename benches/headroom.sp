@@ -26,10 +26,13 @@ xdut inp inn outp outn iref ilpf settle vddc 0 channel
 
 .control
 op
-* a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
-if x_error > 0.02
-  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+* output common mode
+* The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
+* transient fallback or a common-mode loop settled in a wrong state moves them out of the port's window.
+let outcm_v = (v(outp)+v(outn))/2
+echo "outcm_v = $&outcm_v"
+if outcm_v < 0.45 or outcm_v > 0.55
+  echo "Error: no dc operating point in the normal state: output common mode $&outcm_v V"
 end
 
 * PSP gives vds and vdss of a PMOS as source to drain, so one margin serves both types.
@@ -56,6 +59,7 @@ end
 * pmos current sources and cascodes
 foreach device xlna.xota.xmt xlna.xota.xmsp1 xlna.xota.xmsn1 xlna.xota.xmqp xlna.xota.xmqn
 + xlna.xota.xmta xlna.xota.xmtb xlna.xota.xmpn1 xlna.xota.xmpk xlna.xota.xmpa xlna.xota.xmpb
++ xlna.xota.xmupa xlna.xota.xmupn
 + xlpf.xmsrcpa xlpf.xmsrcna
 + xamp.xota.xmbpa xamp.xota.xmcnpa xamp.xota.xmrefpa xamp.xota.xmtaila xamp.xota.xmcaspp xamp.xota.xmcaspn
 + xamp.xota.xmtoppa xamp.xota.xmtopna xamp.xota.xmcmp xamp.xota.xmcmn xamp.xota.xmpwa

@@ -16,20 +16,10 @@ fieldpotential-amp settled levels of X, T and X2, where the currents into each n
 .include include/wells_def.sp
 .include include/wells.sp
 
-* With the well junctions in, Newton needs every node of the channel to have a 1e15 Ohm path to ground.
-* The inner nodes of the chains and switches float on the model's fixed 1e-15 S a device, so on those
-* nodes a negative 1e15 Ohm cancels that path exactly.
-.param rshunt_ohm=1e15
-.option gmin=1e-18 abstol=1e-18 rshunt=1e15
-.subckt unshunt n1 n2 n3 stack1 stack2 stack3 stack4
-r1 n1 0 {-rshunt_ohm}
-r2 n2 0 {-rshunt_ohm}
-r3 n3 0 {-rshunt_ohm}
-r4 stack1 0 {-rshunt_ohm}
-r5 stack2 0 {-rshunt_ohm}
-r6 stack3 0 {-rshunt_ohm}
-r7 stack4 0 {-rshunt_ohm}
-.ends unshunt
+* Every node gets 1e18 Ohm to ground for Newton, which moves the levels by under 0.1 mV at tt. The inner
+* nodes of the chains and switches then carry 2e-19 A a node at 0.2 V, against the 1e-15 S that the model
+* puts across each device.
+.option gmin=1e-18 abstol=1e-18 rshunt=1e18
 
 vsup vsrc 0 {vdd}
 vsig sig 0 0
@@ -53,12 +43,6 @@ eprobe_tn xdut.xlna.tn xdut.xlna.shp sweep_tn 0 1
 eprobe_x2p xdut.xamp.x2p xdut.xamp.shn sweep_x2p 0 1
 eprobe_x2n xdut.xamp.x2n xdut.xamp.shp sweep_x2n 0 1
 
-xunshunt1 xdut.xlna.xrxp.n1 xdut.xlna.xrxp.n2 xdut.xlna.xrxp.n3 xdut.xlna.xrxp.stack1 xdut.xlna.xrxp.stack2 xdut.xlna.xrxp.stack3 xdut.xlna.xrxp.stack4 unshunt
-xunshunt2 xdut.xlna.xrtp.n1 xdut.xlna.xrtp.n2 xdut.xlna.xrtp.n3 xdut.xlna.xrtp.stack1 xdut.xlna.xrtp.stack2 xdut.xlna.xrtp.stack3 xdut.xlna.xrtp.stack4 unshunt
-xunshunt3 xdut.xlna.xrxn.n1 xdut.xlna.xrxn.n2 xdut.xlna.xrxn.n3 xdut.xlna.xrxn.stack1 xdut.xlna.xrxn.stack2 xdut.xlna.xrxn.stack3 xdut.xlna.xrxn.stack4 unshunt
-xunshunt4 xdut.xlna.xrtn.n1 xdut.xlna.xrtn.n2 xdut.xlna.xrtn.n3 xdut.xlna.xrtn.stack1 xdut.xlna.xrtn.stack2 xdut.xlna.xrtn.stack3 xdut.xlna.xrtn.stack4 unshunt
-xunshunt5 xdut.xamp.xrp.n1 xdut.xamp.xrp.n2 xdut.xamp.xrp.n3 xdut.xamp.xrp.stack1 xdut.xamp.xrp.stack2 xdut.xamp.xrp.stack3 xdut.xamp.xrp.stack4 unshunt
-xunshunt6 xdut.xamp.xrn.n1 xdut.xamp.xrn.n2 xdut.xamp.xrn.n3 xdut.xamp.xrn.stack1 xdut.xamp.xrn.stack2 xdut.xamp.xrn.stack3 xdut.xamp.xrn.stack4 unshunt
 
 .control
 set nodes = ( xp xn tp tn x2p x2n )
@@ -77,11 +61,14 @@ save all
 + @n.xdut.xamp.xrn.xs1.nsg13_hv_nmos[ide] @n.xdut.xamp.xrn.xs1.nsg13_hv_nmos[ise]
 + @n.xdut.xamp.xota.xminp.nsg13_hv_pmos[ige] @n.xdut.xamp.xota.xminn.nsg13_hv_pmos[ige]
 
-* first every node at once, from 30 mV above its return to 150 mV below, then each at its own level
+* first every node at once, from its return to 150 mV below, then each at its own level
+* The sweep starts where the operating point of the other benches lies; from 30 mV above or 150 mV below
+* the return, Newton found no first point at tt or at ss_hot. A node that settles above its return
+* therefore finds no level here, and the bench says so.
 set pass = 0
 repeat 2
   if $pass = 0
-    dc vsweep 0.03 -0.15 -1m
+    dc vsweep 0 -0.15 -1m
   else
     reset
     op
@@ -127,7 +114,7 @@ repeat 2
   let current_x2n = chain + switch + @n.xdut.xamp.xota.xminn.nsg13_hv_pmos[ige]
 
   * level of each node: where its current crosses zero, interpolated
-  * The current falls through zero once as the node goes below the level at which its devices balance.
+  * The current changes sign once, at the level at which the node's devices balance.
   if $pass = 0
     let offset = v(sweep)
     foreach node $nodes
@@ -148,7 +135,7 @@ repeat 2
         let index = index + 1
       end
       if found = 0
-        echo "Error: the current into $node does not cross zero from 150 mV below its return to 30 mV above"
+        echo "Error: the current into $node does not cross zero from its return to 150 mV below"
       end
       alterparam trim_$node = $&level
       let level_mv = level*1e3

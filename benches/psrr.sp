@@ -30,10 +30,13 @@ xdut inp inn outp outn iref ilpf settle vddc 0 channel
 .control
 * input, then supply, to the differential output
 op
-* a transient fallback leaves X far from its return; refuse it
-let x_error = abs(v(xdut.xlna.xp)-v(xdut.xlna.shn)) + abs(v(xdut.xamp.x2p)-v(xdut.xamp.shn))
-if x_error > 0.02
-  echo "Error: no dc operating point: X and X2 lie $&x_error V from their returns"
+* output common mode
+* The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
+* transient fallback or a common-mode loop settled in a wrong state moves them out of the port's window.
+let outcm_v = (v(outp)+v(outn))/2
+echo "outcm_v = $&outcm_v"
+if outcm_v < 0.45 or outcm_v > 0.55
+  echo "Error: no dc operating point in the normal state: output common mode $&outcm_v V"
 end
 ac lin 1 1k 1k
 let signal_gain = mag(v(outp)-v(outn))

@@ -20,6 +20,9 @@ fieldpotential-amp start-up from the supply ramp with the settle pulse
 * A first guess for the returns would also steer the transient's first point, which then stalls at ss_hot, so
 * this deck gives every node 1e15 Ohm to ground instead (1e-15 S against at least 1e-14 S on X).
 .option method=gear reltol=1e-4 rshunt=1e15
+* The nodes between ota1's two level-shift followers and its common-mode control node get a guess all the
+* same: without them Newton found no operating point at ss_cold and ff_hot.
+.nodeset v(xdut.xlna.xota.upp)=0.85 v(xdut.xlna.xota.upn)=0.85 v(xdut.xlna.xota.vcf)=0.4
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
 

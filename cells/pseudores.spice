@@ -23,6 +23,16 @@ xs3 stack2 settle stack3 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1
 xs4 stack3 settle stack4 vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1
 xs5 stack4 settle b vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1, settles 15 pF in 510 us at ss_cold
 
+* inner nodes of the switch held to b
+* When settle falls, the gates pull the floating inner nodes below ground, and xs1 then drains a into
+* stack1: 2.5 mV on 3.5 pF at tt, as much as the whole stack's channel charge. A capacitor from each inner
+* node to b keeps them up, and a then takes 0.56 mV, the share of xs1 alone. A gate capacitor would not do:
+* an hv pmos with its gate 90 mV below its well conducts 52 nA of gate current at ff_hot in the kit's model.
+xcs1 stack1 b cap_cmim w=4u l=4u $ about 24 fF; with 10 fF a still took 2.4 mV at ff_hot
+xcs2 stack2 b cap_cmim w=4u l=4u $ matches xcs1
+xcs3 stack3 b cap_cmim w=4u l=4u $ matches xcs1
+xcs4 stack4 b cap_cmim w=4u l=4u $ matches xcs1
+
 * estimated wire loads
 xwa a vss cparasitic c=1f
 xwb b vss cparasitic c=1f
