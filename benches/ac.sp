@@ -25,7 +25,8 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 * than 0.1 % with gmin at 1e-18
 * With the well junctions in, Newton loses the operating point at some corners unless every node has a
 * 1e15 Ohm path to ground. That path only adds to each chain's conductance, so it can raise a corner, never hide one.
-.option gmin=1e-15 rshunt=1e15
+.option gmin=1e-15 rshunt=1e15 itl1=50
+* Newton gives up after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

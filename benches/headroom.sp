@@ -18,7 +18,8 @@ fieldpotential-amp headroom of every current source and cascode in ota1, ota2, b
 .include include/wells_def.sp
 .include include/wells.sp
 
-.option gmin=1e-15 rshunt=1e15
+.option gmin=1e-15 rshunt=1e15 itl1=50
+* Newton gives up after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 
 vsup vsrc 0 {vdd}
 vsig sig 0 0

@@ -25,7 +25,8 @@ fieldpotential-amp high-pass corners with every pseudo-resistor's conductance te
 * With the well junctions in, Newton loses the operating point unless every node has a path to ground.
 * Here 1e14 Ohm: at ff_hot ten chains in parallel conduct about 3e-12 S, thirty times more, and the path
 * only adds to each chain's conductance, so it can raise the corner, never hide one.
-.option gmin=1e-14 rshunt=1e14
+.option gmin=1e-14 rshunt=1e14 itl1=50
+* Newton gives up after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

@@ -19,7 +19,13 @@ fieldpotential-amp mismatch sample: output offset, stage-1 cascode margin and CM
 .include include/wells.sp
 
 .param acin=1
-.option gmin=1e-15 rshunt=1e15
+* Newton needs every node to have a path to ground once the well junctions are in. With mismatch it found
+* no operating point for one sample in eight at tt with 1e15 Ohm, and does with 1e13 Ohm and a first guess for
+* the outputs. At 50 Hz 1e-13 S is 3e-5 of what the X capacitors carry, and a thirtieth of a chain's
+* conductance at ff_hot, alike on both sides. Newton gives up after 50 iterations and steps gmin at once:
+* with 2000 it spent about 35 s an operating point.
+.option gmin=1e-15 rshunt=1e13 itl1=50
+.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.s1p)=0.45 v(xdut.s1n)=0.45
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac {acin}
@@ -50,16 +56,15 @@ echo "s1cm_v = $&s1cm_v"
 
 * differential, then common-mode drive through the electrodes, at 50 Hz and 1 kHz
 * Each frequency gets its own run, since a two-point linear sweep drops its last point.
+* The drives are changed in place, so that the circuit is not read again.
 foreach hertz 50 1000
-  alterparam acin=1
-  alterparam accm=0
-  reset
+  alter @vsig[acmag] = 1
+  alter @v.xelectrode.vecm[acmag] = 0
   ac lin 1 $hertz $hertz
   let differential_gain = mag(v(outp)-v(outn))
   set differential = "$&differential_gain"
-  alterparam acin=0
-  alterparam accm=1
-  reset
+  alter @vsig[acmag] = 0
+  alter @v.xelectrode.vecm[acmag] = 1
   ac lin 1 $hertz $hertz
   let common_gain = mag(v(outp)-v(outn))
   let cmrr_db = 20*log10($differential/common_gain)

@@ -21,7 +21,8 @@ fieldpotential-amp input-referred noise, electrode noise excluded
 .param noisy=0
 * With the well junctions in, Newton loses the operating point at some corners unless every node has a
 * 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
-.option gmin=1e-15 rshunt=1e15
+.option gmin=1e-15 rshunt=1e15 itl1=50
+* Newton gives up after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 
 vsup vsrc 0 {vdd}
 vsig sig 0 dc 0 ac 1

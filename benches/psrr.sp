@@ -19,9 +19,13 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 .include include/wells.sp
 
 .param acin=1 acsupply=0
-* With the well junctions in, Newton loses the operating point at some corners unless every node has a
-* 1e15 Ohm path to ground, which is 1e-15 S against at least 1e-14 S on X at ss_cold.
-.option gmin=1e-15 rshunt=1e15
+* Newton needs every node to have a path to ground once the well junctions are in. With mismatch it found
+* no operating point for one sample in eight at tt with 1e15 Ohm, and does with 1e13 Ohm and a first guess for
+* the outputs. At 50 Hz 1e-13 S is 3e-5 of what the X capacitors carry, and a thirtieth of a chain's
+* conductance at ff_hot, alike on both sides. Newton gives up after 50 iterations and steps gmin at once:
+* with 2000 it spent about 35 s an operating point.
+.option gmin=1e-15 rshunt=1e13 itl1=50
+.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.s1p)=0.45 v(xdut.s1n)=0.45
 
 vsup vsrc 0 dc {vdd} ac {acsupply}
 vsig sig 0 dc 0 ac {acin}
@@ -40,9 +44,9 @@ if outcm_v < 0.45 or outcm_v > 0.55
 end
 ac lin 1 1k 1k
 let signal_gain = mag(v(outp)-v(outn))
-alterparam acin=0
-alterparam acsupply=1
-reset
+* the drive changed in place, so that the circuit is not read again
+alter @vsig[acmag] = 0
+alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let supply_gain = mag(v(outp)-v(outn))
 let psrr_db = 20*log10(ac1.signal_gain/supply_gain)

@@ -148,8 +148,118 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
      - Those benches start from the 10 us supply ramp with the settle pulse, as ``function`` and ``startup``
        do.
      - The ``thd``, ``power`` and ``artefact_recovery`` rows, whose runs print no fallback note.
+   * - W1
+     - 56 devices in ``cells/`` lay outside the kit's range, among them pseudo-resistor segments of 800 um,
+       whose value rested on femtoampere currents that the model does not settle (128 fA, 134 fA and 0.9 fA at
+       ff, 70 C, 5 mV for three ways of cutting one 800 um device).
+     - high
+     - Every MOS has L of 10 um or less and a finger of 10 um or less, longer devices as series stacks. The
+       pseudo-resistor is four 0.3 um by 10 um sg13_hv_pmos back to back with gates and wells on the return, in
+       both stages, and the reset switch five 0.3 um by 10 um sg13_hv_nmos in series.
+     - ``tests/test_cells.py`` with its planted out-of-range and unreadable cases; own row ``hpf_tenfold``
+       (nine more copies of every pseudo-resistor, ff_hot); the ``hpf`` and noise rows at every corner.
+       ``reset_switch_ratio`` is met at ff_hot and ss_hot and recorded out of reach at tt and ss_cold.
+   * - W2
+     - The noise budget did not match the simulation: 5.01 uVrms at ss_hot, the lpf and the fold sinks over
+       their shares.
+     - medium
+     - The pair at 1.5 times its current and area, the folds keeping their gm/I at the higher current (P2),
+       the lpf at twice its capacitance with ilpf at 10 nA by default, and the X wiring cut in the redrawn core.
+     - ``noise`` at ss_hot, ``noise_every_corner``, ``noise_ff_lowv`` and the stretch row; ``power`` at tt.
+   * - W3
+     - The drawn core put 221 fF between xp and xn and about 1.06 pF of wiring on each X, from Metal4 buses
+       under the array.
+     - medium
+     - ``lna_core`` redrawn: mirrored halves, X top plates joined in TopMetal1 without buses, 10 um fingers.
+       The X wiring is now 458 fF a node, of which about 280 fF is the pair's own gate and contact
+       capacitance, and xp to xn 16.3 fF.
+     - The noise rows on the extracted core; ``layout/couplings.py`` prints each X and T net's couplings
+       (``tests/test_couplings.py``), and the datasheet gives the X wiring.
+   * - W4
+     - The benches' check that X lies within 20 mV of its return could not fail while the anchors hold X, and
+       no bench showed where leakage puts X, T and X2; 1e15 H anchors and a 10 mHz sweep start moved and bounded
+       the sub-hertz corners.
+     - medium
+     - ``benches/levels.sp`` forces every teraohm node from its return to 150 mV below and finds where the
+       currents of the chain, the switch, the pair's gate and the well junctions balance. Decks that measure
+       below 1 Hz give their anchors 1e21 H and sweep from 10 uHz. The dead check is replaced by the output
+       common mode, which a fallback or a wrong common-mode state moves out of its window.
+     - Own row ``settled_levels`` at every corner; the ``hpf`` row without a bound note.
+   * - W5
+     - The 50 Hz CMRR was set by mismatched high-pass corners (72.6 dB worst).
+     - medium
+     - Matched thick-oxide chains whose corner lies far below 1 Hz at every corner.
+     - ``cmrr_50hz`` and its stretch row, 30 samples at every corner.
+   * - W6
+     - ``make model`` passed with a missed row, since a pipe into tee kept only tee's status.
+     - high
+     - The Makefile runs bash with pipefail, and ``make model`` fails on any missed row.
+     - ``tests/test_make.py`` on a log recorded with the ``lpf_well_on_vdd`` patch.
+   * - W7
+     - The model is linear up to its clip.
+     - high for chip use
+     - Not built yet: the model's compression, fitted from an amplitude sweep on the transistors.
+     - Not covered yet; listed in ``signoff/pending`` as ``model-compression``.
+   * - W8
+     - Datasheet figures that no run made.
+     - medium
+     - Not built yet: each datasheet figure from a record or marked as a design target.
+     - Not covered yet; listed in ``signoff/pending`` as ``datasheet-figures``.
+   * - W9
+     - The model's supply coupling is the mismatch-free one.
+     - medium
+     - Not built yet: the coupling fitted from the worst psrr sample with its frequency dependence.
+     - Not covered yet; listed in ``signoff/pending`` as ``model-supply-coupling``.
+   * - W10
+     - The extracted core drifted 17.8 mV after the settle pulse at ff_hot.
+     - medium
+     - The drift was the solver's round-off on the 55 mOhm plate resistors of 189 mim units (recorded in
+       ``doc/failures.rst``); the drift bench takes each cap_cmim as its core, and the core is redrawn in
+       mirrored halves.
+     - Own row ``settle_drift``, ff_hot, with every pseudo-resistor at ten times its conductance; ``make drift``
+       for the full-length record.
+   * - P1
+     - Thin-oxide pseudo-resistors with a gate offset leak gate current into X and lift it out of its window.
+     - high
+     - A thick-oxide chain with its gates on the return.
+     - Own row ``settled_levels`` at every corner.
+   * - P2
+     - Fold sinks at half their transconductance need 0.48 V of saturation voltage at ss_cold.
+     - high
+     - The folds keep their gm/I at 5.55 uA.
+     - ``headroom`` and ``lna_cascode_margin`` rows; the noise rows.
+   * - P3
+     - The settled-level and drift records would not fit in CI.
+     - medium
+     - Levels from the current balance; the drift on the channel with every pseudo-resistor at ten times its
+       conductance, nine copies as one instance of nine, so that 0.5 s runs in under 5 minutes.
+     - Own rows ``settled_levels`` and ``settle_drift``; ``make drift`` outside CI.
+   * - P4
+     - The budget left out the larger pair's gate capacitance.
+     - medium
+     - Budget taken at the new noise gain; X wiring cut in the redrawn core.
+     - The noise rows and the X wiring printed from the extraction.
+   * - P5
+     - A 2 % symmetry target does not bound the drift.
+     - low
+     - Couplings to the tail, outputs and inputs matched in femtofarads; the drift row judges the result.
+     - Own row ``settle_drift`` on the extracted core.
+   * - X1
+     - The level shift of one lv nmos follower moved 0.12 V between ss_cold and ff_hot, and X settled at
+       0.36 V at ff_hot, above its window.
+     - high
+     - Each stage-1 output goes up by an lv pmos follower and down by an hv nmos follower, a shift that holds
+       within 10 mV over the corners.
+     - Own row ``settled_levels`` at every corner.
+   * - X2
+     - At ss_cold X settles 70 mV below its return, set by the switch's inner junctions against a chain that
+       conducts about 1e-15 S a device, currents the model does not settle. A tenfold error in that leakage
+       would move X further down toward the bottom of its window.
+     - medium
+     - Open: the window keeps 33 mV at ss_cold as simulated; no bench scales that leakage yet.
+     - ``settled_levels`` at ss_cold, as simulated only.
 
-R1 to R8 come from the first review and S1 and S2 from the second. V1 to V8 come from a review of the first
+R1 to R8 come from the first review and S1 and S2 from the second. W1 to W10 and P1 to P5 come from the review of the drawn core and the model and from the review of the revision; X1 and X2 were found while the revision was built. V1 to V8 come from a review of the first
 cut, in which the landed channel was read device by device and its benches were rerun, and each case was
 shown by a simulation. Both cases of the second review held for the plan: S1 was shown by the ``startup`` and ``artefact`` benches run with a 100 us pulse
 (``signoff sim signoff/channel.toml startup --corner ss_cold --at tsettle=110u``), and S2 by the ``loops``

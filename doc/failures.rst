@@ -234,3 +234,49 @@ fell to 0.029 mV with 20 us steps. Fix: the drift bench runs its deck through ``
 ``cap_cmim`` of the cells and the deck as its ``cmim_core`` of the same size. The T nodes ending 1.8 mV apart
 were the same error, carried to the output by (2C4 + C2 + C3)/C3. The redrawn core still mirrors the two
 halves, which the drift row then judges.
+
+**X above its window at ff_hot.** One lv nmos follower shifted each stage-1 output down to its return. Its
+VGS fell by 0.12 V from ss_cold to ff_hot while the output common mode rose 0.1 V with its reference, so the
+settled X went from 0.10 V at ss_cold to 0.36 V at ff_hot (``benches/levels.sp``), against a 0.05 V to 0.25 V
+window. A smaller follower or an hv one moved the same 0.12 V. The difference of an hv nmos VGS and an lv pmos
+VSG at equal current holds within 10 mV over the four corners. Fix: each output goes up by an lv pmos
+follower and down by an hv nmos follower; X now settles at 0.083 V to 0.221 V and X2 at 0.089 V to 0.226 V
+(``signoff sim signoff/channel.toml levels --corner tt,ss_hot,ss_cold,ff_hot``).
+
+**The settle pulse moved X2.** With the five-device switch the common mode of X2 stepped 5.3 mV down when
+settle fell and stayed 2.1 % (tt) and 2.4 % (ff_hot) below its operating point, over the 2 % of the startup
+row. A single device injected 0.56 mV and two 1.08 mV on 3.5 pF, and slower settle edges (10 us, 50 us) did
+not help: the gates pull the floating inner nodes below ground, and xs1 then drains the node into them.
+Fix: about 24 fF from each inner node to the return, which brings the step to that of xs1 alone. An hv pmos
+gate capacitor did the same in a transient but, with its gate 90 mV below its well, drew 52 nA of gate
+current at ff_hot in the kit's model, so the capacitors are mim.
+
+**Newton on the mim capacitors' plate resistors.** Each kit mim capacitor puts 55 mOhm (18 S) in series with its
+core. On the switch's inner nodes, which otherwise carry about 1e-15 S, the block bench found no operating
+point and its transient fallback gave 2.7 GOhm for the pseudo-resistor, and the supply ramp at ss_hot stopped
+at 1 us on "timestep too small". Fix: the pseudores, levels, startup and commonmode benches run through
+``meas/deck.py``, which takes each cap_cmim as its core of the same size, as the drift record already did.
+
+**Operating points with the new level shifters.** Newton found no operating point at ff_hot in the ac deck,
+and at ss_cold and ff_hot in the startup deck, until the nodes between the two followers had a first guess
+(0.85 V) and the startup deck also guessed ota1's common-mode control node. The levels bench found no first
+point at tt when its sweep started 30 mV above the returns, or at ss_hot when it started 150 mV below them;
+it now starts at the returns, with 1e18 Ohm to ground on every node in place of 1e15 Ohm and the negative
+resistors that cancelled it.
+
+**Benches too slow for CI.** The loops bench needed 35 s of gmin stepping for each of its 13 analyses, and
+its hold-phase operating point fell back to a transient that ran over 10 minutes. The ac analysis recomputes
+the operating point from nothing, so driving the breaks by ``alter`` alone did not help; Newton spent its 2000
+iterations before stepping. Fix: ``itl1=50`` in that deck, so that gmin stepping starts at once (11 s an
+analysis), and the breaks driven by ``alter``. The tenfold high-pass bench with 54 separate copies of the
+pseudo-resistor ran over 20 minutes at ff_hot without an operating point. Fix: the nine copies of each are one
+instance with ``m=9``, the same currents on the same nodes (31 s).
+
+**The tenfold drift record.** The first record at 0.5 s gave 0.0089 mV, but its deck never defined the copies'
+anchor inductance, so the figure is not used. With 1e21 H the time step collapsed 10 ns into the ramp on a
+well junction; with 1e15 H, which carries 2.5e-17 A at most over the record, it runs in 4.5 minutes.
+
+**The reset switch against its pseudo-resistor.** The thick-oxide chain conducts little more than the model's
+fixed 1e-15 S a device at tt and ss_cold, and so does the open switch with the junction leakage of its inner
+nodes. Four, five and ten devices in series gave 1.15, 1.11 and (at tt) 2.06 at the worst corner, against 10;
+at ff_hot four gave 11.7 and five 20.3. Five stay, and the row is recorded out of reach in ``signoff/pending``.
