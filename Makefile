@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a process corner picks the configured corner of its passives; a configured name is taken as it is
 CORNER_NAME := $(or $(filter $(CORNER),tt ss_hot ss_cold ff_hot),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot))
 
-.PHONY: setup sim test meas-test signoff gds layout plot mc crossings model model-verdict model-check records datasheet
+.PHONY: setup sim test meas-test signoff gds layout plot mc crossings drift model model-verdict model-check records datasheet
 
 # mismatch benches at every corner, and the crossings of the ranges that CI does not run
 MC_CORNERS := tt ss_hot ss_cold ff_hot
@@ -65,6 +65,13 @@ crossings: setup gds
 	  runs="$$runs $$corner:$$bench:build/crossings/$${bench}_$$corner.csv:build/signoff/crossings.sim.$$bench/netlists"; \
 	done; done; \
 	$(PYTHON) crossings/record.py --out doc/records/crossings.csv $$runs
+
+# the drift after the settle pulse at the real pseudo-resistance, outside CI: five time constants of the
+# channel's high-pass corner at ff_hot (0.23 Hz) take 3.5 s of record
+DRIFT_RECORD ?= 3.5
+drift: setup gds
+	@mkdir -p build/drift
+	signoff sim signoff/channel.toml drift --corner ff_hot --at tenfold=0 --at record=$(DRIFT_RECORD) | tee build/drift/drift_ff_hot.txt
 
 # the drawn first-stage core; the kit's PCells need its KLayout path
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

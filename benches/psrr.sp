@@ -20,11 +20,11 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 
 .param acin=1 acsupply=0
 * Newton needs every node to have a path to ground once the well junctions are in. With mismatch it found
-* no operating point for one sample in eight at tt with 1e15 Ohm, and does with 1e13 Ohm and a first guess for
-* the outputs. At 50 Hz 1e-13 S is 3e-5 of what the X capacitors carry, and a thirtieth of a chain's
-* conductance at ff_hot, alike on both sides. Newton gives up after 50 iterations and steps gmin at once:
-* with 2000 it spent about 35 s an operating point.
-.option gmin=1e-15 rshunt=1e13 itl1=50
+* no operating point for three of 30 samples at tt with 1e15 Ohm and a gmin of 1e-15 S, and did for the two
+* tried (3 and 8) with 1e-13 S of each and a first guess for the outputs. At 50 Hz 1e-13 S is 3e-5 of what the X
+* capacitors carry, and a thirtieth of a chain's conductance at ff_hot, alike on both sides. Newton gives up
+* after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
+.option gmin=1e-13 rshunt=1e13 itl1=50
 .nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.s1p)=0.45 v(xdut.s1n)=0.45
 
 vsup vsrc 0 dc {vdd} ac {acsupply}

@@ -1,6 +1,12 @@
 Crossings
 =========
 
+.. note::
+
+   The records below were made on the circuit before its rebuild inside the kit's device range (the
+   thin-oxide pseudo-resistors, ota1 at 8 uA and ilpf at 5 nA). ``make crossings`` has not been run on the
+   rebuilt circuit yet, so they do not describe it.
+
 CI judges the channel at four corners. The specification's ranges also allow crossings of them, where fast
 transistors meet a low supply or a cold die, and where the passives lean the other way from the transistors.
 ``make crossings`` runs the shortest bench of each block once at each crossing, from ``crossings/crossings.toml``,

@@ -71,12 +71,12 @@ gain 42.80 dB to 42.90 dB at the four corners). The crossings of the ranges are 
 | inp, inn | input | electrode potential | ac-coupled through C1 (10 pF) |
 | outp, outn | output | common mode 0.50 V | each drives a 2 pF sampling capacitor to vss |
 | iref | input | 500 nA into the pin | bias reference |
-| ilpf | input | 5 nA into the pin | sets the low-pass corner, 8.2 kHz to 10.2 kHz at 5 nA (run) |
-| settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (5 nA / ilpf) after the supply ramp and after a stimulation artefact |
+| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 10 nA (`signoff sim signoff/channel.toml ac`, four corners) |
+| settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |
 
-The settle time follows the slowest node. At power-up each LPF output climbs 0.6 V to 0.85 V on 5 nA into
-about 2.5 pF, and X is pulled down by a 20 nA follower, so a 100 us pulse leaves X2 and the stage-2 output
+The settle time follows the slowest node. At power-up each LPF output climbs 0.6 V to 0.85 V on 10 nA into
+about 5 pF, and X is pulled down by a 20 nA follower, so a 100 us pulse leaves X2 and the stage-2 output
 common mode far off at ss_cold (see `doc/failures.rst`).
 
 ## Using it
@@ -173,13 +173,19 @@ simulation the module takes the parameters of the corner from that `params.svh`.
 
 ## Departures
 
-Both input pairs and the reset switches are thick-oxide sg13_hv devices, where the specification lists sg13_lv.
+Both input pairs, the reset switches and the pseudo-resistors are thick-oxide sg13_hv devices, where the specification lists sg13_lv.
 At 70 C a thin-oxide pair leaks 0.5 pA to 30 pA of gate current onto the teraohm input nodes X and X2. Its shot
 noise alone exceeds the noise limit, and its dc current pulls the pseudo-resistors down and moves the high-pass
 corner to tens of hertz. The kit's hv PMOS shows no gate current. The noise bench prints the dc current that X draws through its
 operating-point anchor (`x_leak_a`). It holds the pair's gate current together with the junctions on X and the
 1e15 Ohm that the op-based benches put from every node to ground, and reads 0.40 pA (ss_cold) to 0.81 pA
-(ff_hot) in `signoff run`, of which that shunt takes 0.18 pA to 0.36 pA. Every other device is sg13_lv.
+(ff_hot) in `signoff run`, of which that shunt takes 0.18 pA to 0.36 pA.
+
+The pseudo-resistors are four 0.3 um by 10 um sg13_hv_pmos back to back, gates and wells on the return. A
+thin-oxide chain inside the kit's range needs its gates held above the return, and each such device then leaks
+59 fA to 129 fA of gate current at ff_hot, half of it into X. The kit's hv pmos shows none with its gate on its
+well. The stage-1 level shifters use an sg13_hv_nmos follower for its threshold, which with an sg13_lv pmos
+follower gives a shift that holds over the corners. Every other device is sg13_lv.
 
 OTA1 runs at 8 uA rather than the specification's 6 uA, because the kit's thermal noise factor and the pair's
 flicker noise leave too little noise margin at 6 uA. The supply power stays at 16.0 uW against 26 uW.
