@@ -1,6 +1,11 @@
 Mismatch
 ========
 
+.. note::
+
+   The tables below were made on the circuit before its rebuild inside the kit's device range. ``make mc``
+   has not been run on the rebuilt circuit yet; the mismatch rows of ``signoff run`` judge it at every corner.
+
 The mismatch benches draw 30 fixed-seed samples of the kit's device mismatch at each corner, with the drawn
 first-stage core from its extracted netlist. ``benches/mismatch.sp`` takes the differential output offset and
 the margin of the stage-1 NMOS cascodes from the operating point, as the settle switches leave the channel, and

@@ -83,8 +83,9 @@ common mode far off at ss_cold (see `doc/failures.rst`).
 
 The project needs `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of
 `requirements.txt`, Icarus Verilog for the model, and `signoff`, the machine's sign-off command, which runs the benches at every corner and
-holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. The current run ends
-SIGNOFF PASS, and `signoff/pending` is empty.
+holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. The channel is not
+signed off: `signoff/pending` lists the rows still unmet (the 50 Hz CMRR and the reset switch's ratio at tt and
+ss_cold) and the blocks not yet drawn, so its run ends SIGNOFF OPEN at best.
 
 ```
 make sim                                   # the whole channel from power-up at tt, 1.2 V, 27 C
