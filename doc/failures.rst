@@ -280,3 +280,12 @@ well junction; with 1e15 H, which carries 2.5e-17 A at most over the record, it 
 fixed 1e-15 S a device at tt and ss_cold, and so does the open switch with the junction leakage of its inner
 nodes. Four, five and ten devices in series gave 1.15, 1.11 and (at tt) 2.06 at the worst corner, against 10;
 at ff_hot four gave 11.7 and five 20.3. Five stay, and the row is recorded out of reach in ``signoff/pending``.
+
+**Mismatch samples without an operating point (open).** With the two level-shift followers of ota1, Newton
+finds no operating point for some of the 30 psrr samples at tt, and its transient fallback then runs for many
+minutes: samples 3, 8 and 28 with 1e15 Ohm shunts and a gmin of 1e-15 S, and samples 6, 16 and 19 once
+those three were mended with 1e-13 S, 1e13 Ohm and a first guess for the outputs. Each failing sample found
+its operating point under one change or another (no guess for the followers' inner nodes, the pmos followers'
+wells on vdd, 1e-12 S), but no single change served all six: sample 16 failed with both the wells on vdd and
+1e-12 S. Not yet fixed; the psrr and
+mismatch rows are not measured at every sample, and ``signoff/pending`` lists them.

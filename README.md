@@ -23,6 +23,42 @@ and stage 2 adds 12 dB with C1b = 4 Cf.
 
 ## Results
 
+### The circuit rebuilt inside the kit's device range
+
+Every MOS now lies inside the kit's range (`tests/test_cells.py`), the pseudo-resistors are four thick-oxide
+pmos, ota1's pair runs at 1.5 times its current, the lpf at 10 nA with twice its capacitance, and each
+stage-1 output reaches its return through an lv pmos and an hv nmos follower. No whole `signoff run` of this
+circuit has finished yet: the mismatch samples of the psrr and mismatch benches do not all find an operating
+point (see `signoff/pending` and `doc/failures.rst`). The figures below come from the runs named beside them,
+each on the extracted core with the other blocks on their schematics, at tt, ss_hot, ss_cold and ff_hot.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| gain at 1 kHz | 40 to 46 dB | 42.93 dB | 42.88 dB | 42.96 dB | 42.88 dB | `signoff sim signoff/channel.toml ac` |
+| high-pass corner | 10 Hz | 4.5 mHz | 54 mHz | 32 uHz | 0.23 Hz | same |
+| high-pass corner, every pseudo-resistor ten times its conductance | 10 Hz | | | | 2.56 Hz | `signoff sim signoff/channel.toml hpf_tenfold --corner ff_hot` |
+| low-pass corner, ilpf = 10 nA | 5 to 15 kHz | 10.10 kHz | 8.05 kHz | 10.13 kHz | 9.74 kHz | `signoff sim signoff/channel.toml ac` |
+| input-referred noise, 10 Hz to 10 kHz | 6 uVrms (stretch 4) | 3.41 uVrms | 3.86 uVrms | 3.11 uVrms | 3.98 uVrms | noise bench of `signoff run signoff/channel.toml` at commit 627c807, stopped before its end |
+| noise at ff, 1.08 V, 70 C | 6 uVrms | | | | 3.99 uVrms | same |
+| supply power | 26 uW at 1.2 V | 21.4 uW | | | | power bench of the same run |
+| THD, 2 mVpp at 1 kHz | 1 % | 0.0084 % | 0.015 % | | 0.0094 % | thd bench of the same run |
+| start-up from the supply ramp | 1000 us | 350 us | 460 us | 450 us | 290 us | `signoff sim signoff/channel.toml startup` |
+| stage-1 output common mode after start-up | 10 mV | 0.82 mV | 1.32 mV | 1.30 mV | 0.66 mV | same |
+| settled X and T / X2, where their currents balance | 0.05 to 0.25 V | 0.152 / 0.165 V | 0.220 / 0.192 V | 0.083 / 0.089 V | 0.221 / 0.226 V | `signoff sim signoff/channel.toml levels` |
+| drift after the settle pulse, tenfold pseudo-resistors | 2 mV | | | | 0.060 mV | `signoff sim signoff/channel.toml drift --corner ff_hot` |
+| reset switch against its pseudo-resistor | 10 times | 3.37 | 10.4 | 1.11 | 20.3 | `signoff sim signoff/channel.toml pseudores`, out of reach at tt and ss_cold |
+| phase margin, stage 1 dm / cm | 45 deg | 99.1 / 62.0 deg | 100.9 / 62.0 deg | | 102.9 / 60.9 deg | loops bench of the run at 627c807 (ss_hot, ff_hot); tt from `signoff sim signoff/channel.toml loops --corner tt` before the followers were changed |
+| phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | | 87.4 / 72.6 deg | same |
+| headroom of every current source and cascode | 50 mV | 61.7 mV | 65.3 mV | 61.2 mV | 62.5 mV | `signoff sim signoff/channel.toml headroom`, before the followers were changed |
+| 50 Hz CMRR, 8 mismatch samples | 70 dB (stretch 82) | | | 69.4 dB | | `signoff sim signoff/channel.toml mismatch --corner ss_cold --samples 8` |
+
+The noise stretch row of 4 uVrms is met at ss_hot (3.86 uVrms) in that run. The headroom figures were taken
+before the level shifters changed and are to be taken again. `make mc`, `make crossings`, `make model` at
+every corner and `make datasheet` have not been run on the rebuilt circuit, so `doc/crossings.rst`,
+`doc/mismatch.rst` and `doc/datasheet.md` still describe the circuit before it.
+
+### The circuit before the rebuild
+
 Every channel bench simulates the drawn first-stage core from its extracted netlist (capacitance only), with the
 n-well junctions that the extraction leaves out added by `benches/include/wells.sp`. Every other block is its
 schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 70 C, wcs passives),
