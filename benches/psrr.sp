@@ -18,12 +18,13 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 .include include/wells.sp
 
 .param acin=1 acsupply=0
-* Newton needs every node to have a path to ground once the well junctions are in. With mismatch it found
-* no operating point for three of 30 samples at tt with 1e15 Ohm and a gmin of 1e-15 S, and did for the
-* three (3, 8 and 28) with 1e-13 S of each and the first guess below. At 50 Hz 1e-13 S is 3e-5 of what the X
-* capacitors carry, and a thirtieth of a chain's conductance at ff_hot, alike on both sides. Newton gives up
-* after 50 iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
-.option gmin=1e-13 rshunt=1e13 itl1=50
+* Newton needs every node to have a path to ground once the well junctions are in. With mismatch, 1e15 Ohm
+* and a gmin of 1e-15 S it found no operating point for samples 3, 8 and 28 of 30 at tt, and with 1e13 Ohm and
+* 1e-13 S for samples 6, 16 and 19; all six find it at 1e11 Ohm and 1e-12 S. The figures here are taken at
+* 50 Hz and above, where 1e-11 S is 0.3 % of what the X capacitors carry, and a conductance added alike on
+* both sides leaves the difference of the chains that converts common mode. Newton gives up after 50
+* iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
+.option gmin=1e-12 rshunt=1e11 itl1=50
 * Newton's first guess: that of include/guess.sp for the returns and ota1's common-mode control node, and the
 * outputs in place of the nodes between ota1's level shifters, whose guess stalled Newton on three samples.
 .nodeset v(xdut.xlna.shn)=0.2 v(xdut.xlna.shp)=0.2 v(xdut.xamp.shn)=0.2 v(xdut.xamp.shp)=0.2
