@@ -287,5 +287,8 @@ minutes: samples 3, 8 and 28 with 1e15 Ohm shunts and a gmin of 1e-15 S, and sam
 those three were mended with 1e-13 S, 1e13 Ohm and a first guess for the outputs. Each failing sample found
 its operating point under one change or another (no guess for the followers' inner nodes, the pmos followers'
 wells on vdd, 1e-12 S), but no single change served all six: sample 16 failed with both the wells on vdd and
-1e-12 S. Not yet fixed; the psrr and
-mismatch rows are not measured at every sample, and ``signoff/pending`` lists them.
+1e-12 S. With 1e11 Ohm and 1e-12 S all six found it in seconds, and the psrr bench then gave all 30 samples
+(98.2 dB at worst) in the run on a clean clone; the mismatch samples at ss_cold still took about 4 minutes
+each there. The loops deck, which still guesses the level shifters' inner nodes, found no operating point at
+tt and ss_cold in that run; without that guess tt converges and ss_cold does not. Not yet fixed, and
+``signoff/pending`` lists the rows.
