@@ -28,8 +28,8 @@ and stage 2 adds 12 dB with C1b = 4 Cf.
 Every MOS now lies inside the kit's range (`tests/test_cells.py`), the pseudo-resistors are four thick-oxide
 pmos, ota1's pair runs at 1.5 times its current, the lpf at 10 nA with twice its capacitance, and each
 stage-1 output reaches its return through an lv pmos and an hv nmos follower. No whole `signoff run` of this
-circuit has finished yet: the mismatch samples of the psrr and mismatch benches do not all find an operating
-point (see `signoff/pending` and `doc/failures.rst`). The figures below come from the runs named beside them,
+circuit has finished yet: the loops deck finds no operating point at tt and ss_cold, and the mismatch samples at
+ss_cold take minutes each (see `signoff/pending` and `doc/failures.rst`). The figures below come from the runs named beside them,
 each on the extracted core with the other blocks on their schematics, at tt, ss_hot, ss_cold and ff_hot.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | run |
@@ -50,6 +50,7 @@ each on the extracted core with the other blocks on their schematics, at tt, ss_
 | phase margin, stage 1 dm / cm | 45 deg | 99.1 / 62.0 deg | 100.9 / 62.0 deg | | 102.9 / 60.9 deg | loops bench of the run at 627c807 (ss_hot, ff_hot); tt from `signoff sim signoff/channel.toml loops --corner tt` before the followers were changed |
 | phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | | 87.4 / 72.6 deg | same |
 | headroom of every current source and cascode | 50 mV | 61.7 mV | 65.3 mV | 61.2 mV | 62.5 mV | `signoff sim signoff/channel.toml headroom`, before the followers were changed |
+| PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB (stretch 65) | 98.2 dB | | | | psrr bench of `.ci/run` on a clean clone at commit ced4677, stopped before its end |
 | 50 Hz CMRR, 8 mismatch samples | 70 dB (stretch 82) | | | 69.4 dB | | `signoff sim signoff/channel.toml mismatch --corner ss_cold --samples 8` |
 
 The noise stretch row of 4 uVrms is met at ss_hot (3.86 uVrms) in that run. The headroom figures were taken
