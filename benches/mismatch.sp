@@ -20,10 +20,11 @@ fieldpotential-amp mismatch sample: output offset, stage-1 cascode margin and CM
 .param acin=1
 * Newton needs every node to have a path to ground once the well junctions are in. With mismatch, 1e15 Ohm
 * and a gmin of 1e-15 S it found no operating point for samples 3, 8 and 28 of 30 at tt, and with 1e13 Ohm and
-* 1e-13 S for samples 6, 16 and 19; all six find it at 1e11 Ohm and 1e-12 S. The offset and cascode margin
-* are read with the anchors holding X on its return, and they moved by under 1 mV on those samples (the
-* outputs' common mode by 0.6 mV). The CMRR is taken at 50 Hz and above, where 1e-11 S is 0.3 % of what the X capacitors carry, and a conductance added alike on
-* both sides leaves the difference of the chains that converts common mode. Newton gives up after 50
+* 1e-13 S for samples 6, 16 and 19; all six find it at 1e11 Ohm and 1e-12 S. The dc figures are read with
+* the anchors holding X on its return: on sample 3 the offset moved by 0.002 mV and the outputs' common mode
+* by 0.6 mV (the cascode margin was not compared). The CMRR is taken at 50 Hz and above, where 1e-11 S is
+* 0.3 % of what the X capacitors carry, and a conductance added alike on both sides leaves the difference of
+* the chains that converts common mode. Newton gives up after 50
 * iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 .option gmin=1e-12 rshunt=1e11 itl1=50
 * Newton's first guess: that of include/guess.sp for the returns and ota1's common-mode control node, and the
