@@ -15,6 +15,7 @@ fieldpotential-amp ac response, electrode to the sampling capacitors
 .include include/anchor_def.sp
 .include include/anchor.sp
 .include include/guess.sp
+.include include/guess_shift.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

@@ -15,6 +15,7 @@ fieldpotential-amp headroom of every current source and cascode in ota1, ota2, b
 .include include/anchor_def.sp
 .include include/anchor.sp
 .include include/guess.sp
+.include include/guess_shift.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

@@ -15,6 +15,7 @@ fieldpotential-amp high-pass corners with every pseudo-resistor's conductance te
 .include include/anchor_def.sp
 .include include/anchor.sp
 .include include/guess.sp
+.include include/guess_shift.sp
 .include include/wells_def.sp
 .include include/wells.sp
 .include include/tenfold.sp

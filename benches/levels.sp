@@ -13,6 +13,7 @@ fieldpotential-amp settled levels of X, T and X2, where the currents into each n
 .include include/load.sp
 .include include/settle_low.sp
 .include include/guess.sp
+.include include/guess_shift.sp
 .include include/wells_def.sp
 .include include/wells.sp
 

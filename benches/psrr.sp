@@ -25,10 +25,9 @@ fieldpotential-amp input-referred PSRR at 1 kHz
 * both sides leaves the difference of the chains that converts common mode. Newton gives up after 50
 * iterations and steps gmin at once: with 2000 it spent about 35 s an operating point.
 .option gmin=1e-12 rshunt=1e11 itl1=50
-* Newton's first guess: that of include/guess.sp for the returns and ota1's common-mode control node, and the
-* outputs in place of the nodes between ota1's level shifters, whose guess stalled Newton on three samples.
-.nodeset v(xdut.xlna.shn)=0.2 v(xdut.xlna.shp)=0.2 v(xdut.xamp.shn)=0.2 v(xdut.xamp.shp)=0.2
-.nodeset v(xdut.xlna.xota.vcf)=0.4
+* Newton's first guess: include/guess.sp, and the outputs in place of include/guess_shift.sp, whose guess
+* stalled Newton on three samples.
+.include include/guess.sp
 .nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.s1p)=0.45 v(xdut.s1n)=0.45
 
 vsup vsrc 0 dc {vdd} ac {acsupply}

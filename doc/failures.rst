@@ -292,3 +292,8 @@ wells on vdd, 1e-12 S), but no single change served all six: sample 16 failed wi
 each there. The loops deck, which still guesses the level shifters' inner nodes, found no operating point at
 tt and ss_cold in that run; without that guess tt converges and ss_cold does not. Not yet fixed, and
 ``signoff/pending`` lists the rows.
+
+**50 Hz CMRR at ss_cold (open).** An 8-sample mismatch run at ss_cold gave 69.4 dB at 50 Hz for sample 2, against
+70, with 93.5 dB at 1 kHz for the same sample. The shunts of the deck moved it by 0.02 dB, and the chains'
+corners lie near 20 uHz there, so the pseudo-resistors' mismatch does not explain the rise toward 50 Hz. Cause
+not found, no fix yet.

@@ -5,6 +5,3 @@
 * The common-mode control node of ota1 gets one too. Without it one of the 30 mismatch samples at ss_cold
 * found no operating point.
 .nodeset v(xdut.xlna.xota.vcf)=0.4
-
-* and the nodes between ota1's two level-shift followers, without which Newton found none at ff_hot
-.nodeset v(xdut.xlna.xota.upp)=0.85 v(xdut.xlna.xota.upn)=0.85

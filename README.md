@@ -46,7 +46,7 @@ each on the extracted core with the other blocks on their schematics, at tt, ss_
 | stage-1 output common mode after start-up | 10 mV | 0.82 mV | 1.32 mV | 1.30 mV | 0.66 mV | same |
 | settled X and T / X2, where their currents balance | 0.05 to 0.25 V | 0.152 / 0.165 V | 0.220 / 0.192 V | 0.083 / 0.089 V | 0.221 / 0.226 V | `signoff sim signoff/channel.toml levels` |
 | drift after the settle pulse, tenfold pseudo-resistors | 2 mV | | | | 0.060 mV | `signoff sim signoff/channel.toml drift --corner ff_hot` |
-| reset switch against its pseudo-resistor | 10 times | 3.37 | 10.4 | 1.11 | 20.3 | `signoff sim signoff/channel.toml pseudores`, out of reach at tt and ss_cold |
+| reset switch against its pseudo-resistor | 10 times | 3.37 | 10.4 | 1.11 | 20.3 | `signoff sim signoff/channel.toml pseudores`, block bench on the schematic; out of reach at tt and ss_cold |
 | phase margin, stage 1 dm / cm | 45 deg | 99.1 / 62.0 deg | 100.9 / 62.0 deg | | 102.9 / 60.9 deg | loops bench of the run at 627c807 (ss_hot, ff_hot); tt from `signoff sim signoff/channel.toml loops --corner tt` before the followers were changed |
 | phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | | 87.4 / 72.6 deg | same |
 | headroom of every current source and cascode | 50 mV | 61.7 mV | 65.3 mV | 61.2 mV | 62.5 mV | `signoff sim signoff/channel.toml headroom`, before the followers were changed |
