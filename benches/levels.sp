@@ -20,7 +20,7 @@ fieldpotential-amp settled levels of X, T and X2, where the currents into each n
 * Every node gets 1e18 Ohm to ground for Newton, which moves the levels by under 0.1 mV at tt. The inner
 * nodes of the chains and switches then carry 2e-19 A a node at 0.2 V, against the 1e-15 S that the model
 * puts across each device.
-.option gmin=1e-18 abstol=1e-18 rshunt=1e18
+.option gmin=1e-18 abstol=1e-18 rshunt=1e18 itl1=50
 
 vsup vsrc 0 {vdd}
 vsig sig 0 0

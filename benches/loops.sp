@@ -70,7 +70,7 @@ xcopyanchor5 x2p sh2n xrp.n1 xrp.n2 xrp.n3 xrp.stack1 xrp.stack2 xrp.stack3 xrp.
 xcopyanchor6 x2n sh2p xrn.n1 xrn.n2 xrn.n3 xrn.stack1 xrn.stack2 xrn.stack3 xrn.stack4 anchor
 
 * first guess for the copy's returns, as in anchor.sp
-.nodeset v(shn)=0.2 v(shp)=0.2 v(sh2n)=0.2 v(sh2p)=0.2 v(xota1.upp)=0.85 v(xota1.upn)=0.85
+.nodeset v(shn)=0.2 v(shp)=0.2 v(sh2n)=0.2 v(sh2p)=0.2 v(xota1.upp)=0.75 v(xota1.upn)=0.75
 
 * well junctions of the copy, as in wells.sp
 xcopywells1 shn 0 pseudores_well

@@ -22,7 +22,7 @@ fieldpotential-amp start-up from the supply ramp with the settle pulse
 .option method=gear reltol=1e-4 rshunt=1e15
 * The nodes between ota1's two level-shift followers and its common-mode control node get a guess all the
 * same: without them Newton found no operating point at ss_cold and ff_hot.
-.nodeset v(xdut.xlna.xota.upp)=0.85 v(xdut.xlna.xota.upn)=0.85 v(xdut.xlna.xota.vcf)=0.4
+.nodeset v(xdut.xlna.xota.upp)=0.75 v(xdut.xlna.xota.upn)=0.75 v(xdut.xlna.xota.vcf)=0.4
 vsig sig 0 0
 xdut inp inn outp outn iref ilpf settle vddc 0 channel
 

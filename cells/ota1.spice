@@ -126,12 +126,14 @@ xmwb bsink bsink vss vss sg13_lv_nmos w=2u l=8u $ weak inversion, sinks work fro
 * Each output goes up by the VSG of an lv pmos follower, then down by the VGS of an hv nmos follower.
 * Both thresholds fall with temperature and move together over process, so the shift holds at about
 * 0.35 V where one nmos follower alone moved 0.12 V between ss_cold and ff_hot and left X above its window.
+* The pmos is wide and short, deep in weak inversion, so that upp stays low enough for its source: with
+* 5 um by 10 um upp left xmupa 40 mV over vdsat at ss_hot, and now 145 mV.
 xmupa upp ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ 30 to 35 nA, a tenth of the unit
 xmupn upn ib vdd vdd sg13_lv_pmos w=0.5u l=10u $ matches xmupa
-xmfup vss outp upp upp sg13_lv_pmos w=5u l=10u $ up-shift, its own well on its source
-xmfun vss outn upn upn sg13_lv_pmos w=5u l=10u $ matches xmfup
-xmlp vdd upp shp vss sg13_hv_nmos w=1.5u l=10u $ down-shift, thick oxide for the higher threshold
-xmln vdd upn shn vss sg13_hv_nmos w=1.5u l=10u $ matches xmlp
+xmfup vss outp upp upp sg13_lv_pmos w=10u l=1u $ up-shift, its own well on its source; W/L 10 for a small VSG
+xmfun vss outn upn upn sg13_lv_pmos w=10u l=1u $ matches xmfup
+xmlp vdd upp shp vss sg13_hv_nmos w=7u l=6u $ down-shift, thick oxide; W/L 1.2 puts the returns at 0.15 V to 0.22 V
+xmln vdd upn shn vss sg13_hv_nmos w=7u l=6u $ matches xmlp
 xmlkp shp bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
 xmlkn shn bsink vss vss sg13_lv_nmos w=1.6u l=8u $ 21 to 32 nA
 

@@ -28,10 +28,15 @@ xs5 stack4 settle b vss sg13_hv_nmos w=0.3u l=10u ng=1 $ matches xs1, settles 15
 * stack1: 2.5 mV on 3.5 pF at tt, as much as the whole stack's channel charge. A capacitor from each inner
 * node to b keeps them up, and a then takes 0.56 mV, the share of xs1 alone. A gate capacitor would not do:
 * an hv pmos with its gate 90 mV below its well conducts 52 nA of gate current at ff_hot in the kit's model.
-xcs1 stack1 b cap_cmim w=4u l=4u $ about 24 fF; with 10 fF a still took 2.4 mV at ff_hot
-xcs2 stack2 b cap_cmim w=4u l=4u $ matches xcs1
-xcs3 stack3 b cap_cmim w=4u l=4u $ matches xcs1
-xcs4 stack4 b cap_cmim w=4u l=4u $ matches xcs1
+* The plus plate, where the kit's model puts its 55 mOhm plate resistor, sits on b, which the follower
+* drives, and not on the inner node, which carries femtoamperes while the switch is open (meas/deck.py
+* says what 18 S beside such a node does to Newton). With the plates the other way round the thd deck found
+* no operating point at ss_cold; with them so it finds one. The bottom plate's 0.2 fF to the substrate on
+* the inner node changes nothing.
+xcs1 b stack1 cap_cmim w=4u l=4u $ about 24 fF; with 10 fF a still took 2.4 mV at ff_hot
+xcs2 b stack2 cap_cmim w=4u l=4u $ matches xcs1
+xcs3 b stack3 cap_cmim w=4u l=4u $ matches xcs1
+xcs4 b stack4 cap_cmim w=4u l=4u $ matches xcs1
 
 * estimated wire loads
 xwa a vss cparasitic c=1f
