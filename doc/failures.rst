@@ -297,3 +297,18 @@ tt and ss_cold in that run; without that guess tt converges and ss_cold does not
 70, with 93.5 dB at 1 kHz for the same sample. The shunts of the deck moved it by 0.02 dB, and the chains'
 corners lie near 20 uHz there, so the pseudo-resistors' mismatch does not explain the rise toward 50 Hz. Cause
 not found, no fix yet.
+
+**Headroom of the level shift's current source.** The run on a clean clone at 979e6b4 gave 39.88 mV over
+vdsat for xmupa at ss_hot, against 50: the pmos follower, 5 um by 10 um, put upp a whole VSG above an output
+at 0.55 V, 1.0 V from a 1.08 V supply. Fix: a follower of W/L 10 (10 um by 1 um), deep in weak inversion,
+with the hv nmos widened to 7 um by 6 um so that the returns keep their levels: xmupa then has 145 mV and
+the smallest margin at ss_hot is 70.1 mV in xmcn (``signoff sim signoff/channel.toml headroom --corner
+ss_hot``), the returns sit at 0.152, 0.216 and 0.218 V at tt, ss_hot and ff_hot (levels bench).
+
+**Transient benches without an operating point at ss_cold.** The thd, function and artefact benches found
+no operating point at ss_cold in that run, and their transient fallback stopped on "timestep too small"
+with every node at NaN. The same deck converged with any of: each cap_cmim as its core, a guess for the
+returns, 1e12 Ohm shunts, or the switch capacitors of the pseudo-resistor turned round, so Newton stood on
+an edge there. The kit's cap_cmim has its 55 mOhm plate resistor at its plus terminal, and the switch
+capacitors had that terminal on the switch's inner nodes, which carry femtoamperes when the switch is open.
+Fix: the plus plates on the return, which the follower drives; the thd bench then gave 0.0109 % at ss_cold.
