@@ -20,8 +20,8 @@ fieldpotential-amp loop gains of both OTAs, differential and common mode
 .include include/wells.sp
 
 * The loops are read from 1 kHz, where 1e-12 S on a node is a millionth of what its capacitors carry, so the
-* simulator's default gmin and a 1e12 Ohm path from every node to ground change no loop. Below 1 Hz they
-* move the copy and the channel alike. At 1e-15 S every analysis needed gmin stepping, over 35 s each.
+* simulator's default gmin and a 1e12 Ohm path from every node to ground change no loop, and the operating
+* point comes easier than with 1e-15 S. Newton gives up after 50 iterations and steps gmin at once.
 .option gmin=1e-12 rshunt=1e12 itl1=50
 
 vsup vsrc 0 {vdd}
@@ -106,6 +106,11 @@ xcsmprefn smprefn 0 cap_cmim w=36.46u l=36.46u
 set wr_singlescale
 set wr_vecnames
 
+* The copy is compared with the channel down to 0.1 Hz, where 1e12 Ohm on every node is not small: with it
+* both peaked near 60 dB at 0.1 Hz, where the ac bench gives 42.9 dB, and they parted by 2.27 dB at tt and
+* 0.44 dB at ff_hot. That comparison therefore runs with 1e15 Ohm and 1e-15 S, as in the ac bench (0.04 dB
+* at tt), and the loops after it with the deck's options.
+option gmin=1e-15 rshunt=1e15
 op
 * output common mode of both
 * The anchors hold X on its return in any state of the loops, so the state is judged at the outputs. A
@@ -117,8 +122,8 @@ if outcm_v < 0.45 or outcm_v > 0.55 or refcm_v < 0.45 or refcm_v > 0.55
   echo "Error: no dc operating point in the normal state: output common modes $&outcm_v V and $&refcm_v V"
 end
 
-* Each break is driven by changing its source's ac value in place, which leaves the dc solution as it
-* is: every ac below starts Newton from the solution found above and needs no stepping again.
+* Each break is driven by changing its source's ac value in place. Each ac analysis still finds its own
+* operating point, and in the logs of the runs each one stepped gmin to find it.
 
 * closed-loop response of the copy against the channel, every break closed
 ac dec 10 0.1 1meg
@@ -127,6 +132,7 @@ let channel_db = db(v(refp)-v(refn))
 let copy_error_db = vecmax(abs(copy_db - channel_db))
 echo "copy_error_db = $&copy_error_db"
 alter @vsig[acmag] = 0
+option gmin=1e-12 rshunt=1e12
 
 * stage 1, differential: voltage, then current injection
 alter @vlna_dm_p[acmag] = 1

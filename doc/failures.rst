@@ -312,3 +312,15 @@ returns, 1e12 Ohm shunts, or the switch capacitors of the pseudo-resistor turned
 an edge there. The kit's cap_cmim has its 55 mOhm plate resistor at its plus terminal, and the switch
 capacitors had that terminal on the switch's inner nodes, which carry femtoamperes when the switch is open.
 Fix: the plus plates on the return, which the follower drives; the thd bench then gave 0.0109 % at ss_cold.
+
+**Model bench without an operating point at tt.** The model bench's decks had neither the guess for ota1's
+level shift nor ``itl1=50``, and its whole-channel deck at tt ran past 30 minutes in the run on a clean clone
+(and past 20 minutes again at 169e039). Fix: both, as in the ac bench; the deck then found its operating
+point in 30 s.
+
+**The loops deck's copy at low frequency.** With the ota1 change the loops deck found its operating points
+at every corner, but its copy of both stages and the channel beside it parted by 2.27 dB at tt and 0.44 dB at
+ff_hot (limit 0.1 dB). Both peaked near 60 dB at 0.1 Hz, where the ac bench gives 42.9 dB: the deck's 1e12 Ohm
+from every node to ground, chosen for Newton, is not small against the pseudo-resistors below 1 Hz. Fix: the
+comparison runs with 1e15 Ohm and 1e-15 S, set by ``option`` in the deck's control block, and the loops
+after it with 1e12 Ohm as before (0.04 dB at tt in a trial deck).
