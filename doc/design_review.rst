@@ -256,10 +256,30 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
        conducts about 1e-15 S a device, currents the model does not settle. A tenfold error in that leakage
        would move X further down toward the bottom of its window.
      - medium
-     - Open: the window keeps 33 mV at ss_cold as simulated; no bench scales that leakage yet.
-     - ``settled_levels`` at ss_cold, as simulated only.
+     - Open: the window kept 33 mV at ss_cold as simulated before the level shift was resized; since then the
+       levels bench finds no operating point at ss_cold, and no bench scales that leakage yet.
+     - ``settled_levels`` at ss_cold, listed in ``signoff/pending``.
+   * - X3
+     - The lv pmos follower of the level shift put its source's drain a whole VSG above the output, and at
+       ss_hot that source had 39.9 mV over vdsat against 50.
+     - high
+     - A follower of W/L 10, deep in weak inversion, with a wider hv nmos so the returns keep their levels.
+     - ``headroom`` at every corner (xmupa and xmupn are in its list).
+   * - X4
+     - The stage-2 output common mode sits at 0.549 V at ss_hot, and 11 of 30 mismatch samples put it above
+       the port's 0.55 V; the mismatch bench then refuses the sample. Lowering it takes headroom from ota2's
+       common-mode tails and level-shift sinks, which keep only 63 mV to 65 mV at ss_cold.
+     - high
+     - Open: the spread of ota2's common mode under mismatch has to shrink; not yet designed.
+     - The mismatch rows at ss_hot, listed in ``signoff/pending``.
+   * - X5
+     - The 50 Hz CMRR under mismatch misses 70 dB at tt, ss_hot and ss_cold (67.6 dB at worst), always in
+       the same sample, while the 1 kHz CMRR of that sample is above 84 dB.
+     - high
+     - Open: cause not found (``doc/failures.rst``).
+     - ``cmrr_50hz``, listed in ``signoff/pending``.
 
-R1 to R8 come from the first review and S1 and S2 from the second. W1 to W10 and P1 to P5 come from the review of the drawn core and the model and from the review of the revision; X1 and X2 were found while the revision was built. V1 to V8 come from a review of the first
+R1 to R8 come from the first review and S1 and S2 from the second. W1 to W10 and P1 to P5 come from the review of the drawn core and the model and from the review of the revision; X1 to X5 were found while the revision was built. V1 to V8 come from a review of the first
 cut, in which the landed channel was read device by device and its benches were rerun, and each case was
 shown by a simulation. Both cases of the second review held for the plan: S1 was shown by the ``startup`` and ``artefact`` benches run with a 100 us pulse
 (``signoff sim signoff/channel.toml startup --corner ss_cold --at tsettle=110u``), and S2 by the ``loops``

@@ -297,6 +297,14 @@ tt and ss_cold in that run; without that guess tt converges and ss_cold does not
 70, with 93.5 dB at 1 kHz for the same sample. The shunts of the deck moved it by 0.02 dB, and the chains'
 corners lie near 20 uHz there, so the pseudo-resistors' mismatch does not explain the rise toward 50 Hz. Cause
 not found, no fix yet.
+In the 30-sample run of ``signoff run signoff/channel.toml`` at 169e039 the same sample 2 gave 67.6 dB at tt,
+68.2 dB at ss_hot and 68.2 dB at ss_cold, with 84 dB or more at 1 kHz in every sample. Still no fix.
+
+**Stage-2 output common mode under mismatch (open).** In that run 11 of the 30 samples at ss_hot put the output
+common mode between 0.552 V and 0.565 V, above the port's 0.55 V, and the mismatch deck refused them as not in
+the normal state. The nominal level at ss_hot is 0.549 V. Lowering ota2's reference would take the same voltage
+from its common-mode tails and level-shift sinks, which keep 63 mV to 65 mV over vdsat at ss_cold, so the
+spread under mismatch has to shrink instead. Not yet designed.
 
 **Headroom of the level shift's current source.** The run on a clean clone at 979e6b4 gave 39.88 mV over
 vdsat for xmupa at ss_hot, against 50: the pmos follower, 5 um by 10 um, put upp a whole VSG above an output
@@ -324,3 +332,11 @@ ff_hot (limit 0.1 dB). Both peaked near 60 dB at 0.1 Hz, where the ac bench give
 from every node to ground, chosen for Newton, is not small against the pseudo-resistors below 1 Hz. Fix: the
 comparison runs with 1e15 Ohm and 1e-15 S, set by ``option`` in the deck's control block, and the loops
 after it with 1e12 Ohm as before (0.04 dB at tt in a trial deck).
+
+**Model fit at ss_cold.** The model bench fitted stage 1's low-pass corner at 0.26 mHz at ss_cold, and its
+Icarus tone run was then set to wait 12000 s for a pole that the stage does not have. Stage 1 peaks 4 dB near
+its high-pass corner there (35.1 dB at 0.16 mHz against 30.98 dB at 1 kHz, from its two pseudo-resistor
+nodes), and the fit read the passband gain and both corners from the peak. Fix: the fit reads the passband
+gain at 1 kHz and looks for each corner outward from there; the same bench then gave 111 kHz and a gain error
+of 0.0035 dB (``signoff sim signoff/channel.toml model --corner ss_cold``). A first guess, that the anchors of
+the switch's inner nodes resonated with the new switch capacitors, was tried and left nothing changed.

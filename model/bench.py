@@ -300,16 +300,17 @@ def fit_corner(directory, root, header, netlist):
     # blocks
     run_ngspice(directory, "stage1", build("model fit: stage 1 loaded by the lpf", ("xbias", "xlna", "xlpf"),
                                            STAGE1, STAGE1_CONTROL))
-    stage1 = fit.stage(*response(directory, "stage1_ac.dat", "stage1"))
+    stage1 = fit.stage(*response(directory, "stage1_ac.dat", "stage1"), midband_hz=FREQUENCY)
 
     run_ngspice(directory, "lpf", build("model fit: lpf loaded by stage 2", ("xbias", "xlpf", "xamp"),
                                         LPF, LPF_CONTROL, stage1_common))
-    lpf = fit.stage(*response(directory, "lpf_ac.dat", "lpf"), highpass=False)
-    lpf_double = fit.stage(*response(directory, "lpf_double_ac.dat", "lpf_double"), highpass=False)
+    lpf = fit.stage(*response(directory, "lpf_ac.dat", "lpf"), highpass=False, midband_hz=FREQUENCY)
+    lpf_double = fit.stage(*response(directory, "lpf_double_ac.dat", "lpf_double"), highpass=False,
+                           midband_hz=FREQUENCY)
 
     run_ngspice(directory, "stage2", build("model fit: stage 2 loaded by the sampling capacitors",
                                            ("xbias", "xamp"), STAGE2, STAGE2_CONTROL, lpf_common))
-    stage2 = fit.stage(*response(directory, "stage2_ac.dat", "stage2"))
+    stage2 = fit.stage(*response(directory, "stage2_ac.dat", "stage2"), midband_hz=FREQUENCY)
     output = run_ngspice(directory, "swing", build("model fit: stage 2 overdriven after power-up",
                                                    ("xbias", "xamp"), STAGE2, SWING_CONTROL, lpf_common, ramp=True))
     output_high = max(printed(output, "output_high"), printed(output, "output_high_n"))

@@ -34,12 +34,15 @@ def stage_response(frequency, gain, highpass_hz, lowpass_hz):
     return response
 
 
-def stage(frequency, response, highpass=True, lowpass=True):
+def stage(frequency, response, highpass=True, lowpass=True, midband_hz=None):
     """Signed gain and poles of one stage from its complex response.
 
     The stage's own response is not first order at either end (two pseudo-resistor nodes in stage 1, the
-    followers' gate feedthrough in the lpf), so we keep the peak and the -3 dB corners rather than a least-squares
-    fit, which the far skirts would pull. The poles are moved until the fitted response has the same corners.
+    followers' gate feedthrough in the lpf), so we keep the passband gain and the -3 dB corners rather than a
+    least-squares fit, which the far skirts would pull. The poles are moved until the fitted response has the
+    same corners. The passband gain is the response at midband_hz, or at the peak without it: the two
+    pseudo-resistor nodes of stage 1 peak 4 dB near its high-pass corner at ss_cold, far below the band, and a
+    gain and corners read from that peak are not the stage's.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -51,9 +54,14 @@ def stage(frequency, response, highpass=True, lowpass=True):
         raise MeasurementError("the response holds a zero or a value that is not finite")
 
     magnitude_db = 20 * np.log10(np.abs(response))
-    peak = int(np.argmax(magnitude_db))
-    if highpass and peak == 0 or lowpass and peak == len(frequency) - 1:
-        raise MeasurementError("the response peaks at the end of the sweep")
+    if midband_hz is None:
+        peak = int(np.argmax(magnitude_db))
+        if highpass and peak == 0 or lowpass and peak == len(frequency) - 1:
+            raise MeasurementError("the response peaks at the end of the sweep")
+    else:
+        if not frequency[0] < midband_hz < frequency[-1]:
+            raise MeasurementError(f"the midband {midband_hz:g} Hz lies outside the sweep")
+        peak = int(np.argmin(np.abs(np.log(frequency / midband_hz))))
     sign = 1.0 if response[peak].real >= 0 else -1.0
     level = magnitude_db[peak] - 3.0103
     target_high = crossing(frequency[:peak + 1], magnitude_db[:peak + 1], level, "rise") if highpass else None
@@ -62,7 +70,7 @@ def stage(frequency, response, highpass=True, lowpass=True):
     gain, highpass_hz, lowpass_hz = abs(response[peak]), target_high, target_low
     for _ in range(50):
         fitted = 20 * np.log10(np.abs(stage_response(frequency, gain, highpass_hz, lowpass_hz)))
-        fitted_peak = int(np.argmax(fitted))
+        fitted_peak = int(np.argmax(fitted)) if midband_hz is None else peak
         fitted_level = fitted[fitted_peak] - 3.0103
         step = 0.0
         if highpass:

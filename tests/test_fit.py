@@ -33,6 +33,27 @@ def test_stage_poles_close_together():
     assert result["gain"] == pytest.approx(10.0, rel=1e-3)
 
 
+def test_stage_reads_its_gain_at_midband_past_a_peak():
+    # a second-order high-pass of Q = 2 at 0.01 Hz peaks 6 dB there; the passband is read at 1 kHz
+    s = 2j * math.pi * FREQUENCY
+    w0 = 2 * math.pi * 0.01
+    peaking = s ** 2 / (s ** 2 + s * w0 / 2.0 + w0 ** 2)
+    response = fit.stage_response(FREQUENCY, 36.0, None, 1e5) * peaking
+    result = fit.stage(FREQUENCY, response, midband_hz=1e3)
+    assert result["gain"] == pytest.approx(36.0, rel=1e-3)
+    assert result["lowpass_hz"] == pytest.approx(1e5, rel=1e-3)
+    # the -3 dB point below the peak, where the response first rises through 36/sqrt(2)
+    assert 0.003 < result["highpass_hz"] < 0.01
+    # the peak that a gain read from the peak would take, twice the passband
+    assert np.max(np.abs(response)) > 1.9 * 36.0
+
+
+def test_stage_midband_outside_the_sweep_fails():
+    response = fit.stage_response(FREQUENCY, 10.0, 0.03, 1e5)
+    with pytest.raises(MeasurementError):
+        fit.stage(FREQUENCY, response, midband_hz=1e7)
+
+
 def test_lowpass_alone():
     frequency = np.logspace(0, 6, 121)
     result = fit.stage(frequency, fit.stage_response(frequency, 0.98, None, 1.0e4), highpass=False)
