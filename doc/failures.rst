@@ -340,3 +340,10 @@ nodes), and the fit read the passband gain and both corners from the peak. Fix: 
 gain at 1 kHz and looks for each corner outward from there; the same bench then gave 111 kHz and a gain error
 of 0.0035 dB (``signoff sim signoff/channel.toml model --corner ss_cold``). A first guess, that the anchors of
 the switch's inner nodes resonated with the new switch capacitors, was tried and left nothing changed.
+
+**Model bench without an operating point at ff_hot.** With the guess for ota1's level shift and ``itl1=50`` the
+model bench's whole-channel deck found no operating point at ff_hot (itl1 of 30, 50 and 100 and a guess of
+0.69 V, the level there, all failed), while without that guess it found one in 17 s; at tt it is the other way
+round. The ac bench, with the same guesses, converges at both, so the outcome turns on details such as the order
+of the elements. Fix: the model bench runs a deck that starts from an operating point with the guess first and,
+when Newton finds none, once more without it (``solve`` in ``model/bench.py``).

@@ -52,13 +52,17 @@ def _present(text, present):
     return all(name in present for name in re.findall(r"xdut\.(x\w+)", text))
 
 
-def deck(title, header, netlist, root, present, body, control, ramp=False):
-    """An ngspice deck on the cells of this corner; ramp starts a transient from the supply ramp instead of an op."""
+def deck(title, header, netlist, root, present, body, control, ramp=False, shift_guess=True):
+    """An ngspice deck on the cells of this corner; ramp starts a transient from the supply ramp instead of an op.
+
+    shift_guess=False leaves out the first guess for ota1's level shift (see solve)."""
     parents = {"xlna": "lna", "xamp": "amp2"}
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {root}/cells/{parents[name]}.spice" for name in ("xlna", "xamp") if name in present]
     names = ["supply.sp", "wells_def.sp", "wells.sp"]
-    names += ["power_up.sp"] if ramp else ["settle_low.sp", "anchor_def.sp", "anchor.sp", "guess.sp", "guess_shift.sp"]
+    names += ["power_up.sp"] if ramp else ["settle_low.sp", "anchor_def.sp", "anchor.sp", "guess.sp"]
+    if not ramp and shift_guess:
+        names.append("guess_shift.sp")
     if "xlna" in present:
         names.append("electrode.sp")
     # after the includes, so that the body's parameters take over theirs
@@ -118,6 +122,25 @@ def run_ngspice(directory, name, text):
         if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
             raise MeasurementError(f"{name}.sp: {line.strip()}")
     return output
+
+
+def solve(directory, name, make):
+    """Runs a deck that starts from an operating point, first with the guess for ota1's level shift and, when
+    Newton finds no operating point with it, once more without it.
+
+    make(shift_guess) returns the deck's text. With the guess the whole-channel deck found its operating point
+    at tt in 30 s and none at ff_hot; without it, none at tt in 10 minutes and one at ff_hot in 17 s. The first
+    attempt's log is kept beside the second as NAME.guessed.log.
+    """
+    try:
+        return run_ngspice(directory, name, make(True))
+    except MeasurementError:
+        log = directory / f"{name}.log"
+        text = log.read_text().lower() if log.exists() else ""
+        if "operating point could not be simulated" not in text and "transient op failed" not in text:
+            raise
+    (directory / f"{name}.log").replace(directory / f"{name}.guessed.log")
+    return run_ngspice(directory, name, make(False))
 
 
 def printed(output, name):
@@ -266,19 +289,19 @@ meas tran output_low_n min v(outn) from=3m to=4m
 def fit_corner(directory, root, header, netlist):
     """Runs the block decks and returns the model's parameters and the transistor figures."""
 
-    def build(title, present, body, control, common=None, ramp=False):
+    def build(title, present, body, control, common=None, ramp=False, shift_guess=True):
         body = body.replace("ROOT", str(root))
         if common is not None:
             body = body.replace("COMMON", f"{common:.6f}")
         sine = ("", "") if not ramp else (f"sin({common:.6f} {SWING_DRIVE:g} 1k 1m)",
                                           f"sin({common:.6f} {-SWING_DRIVE:g} 1k 1m)")
         body = body.replace("SINEP", sine[0]).replace("SINEN", sine[1])
-        return deck(title, header, netlist, root, present, body, control, ramp)
+        return deck(title, header, netlist, root, present, body, control, ramp, shift_guess)
 
     # whole channel
-    output = run_ngspice(directory, "channel", build(
+    output = solve(directory, "channel", lambda guess: build(
         "model fit: whole channel", INSTANCES + ("channel",),
-        f".include {root}/cells/channel.spice" + CHANNEL, CHANNEL_CONTROL))
+        f".include {root}/cells/channel.spice" + CHANNEL, CHANNEL_CONTROL, shift_guess=guess))
     stage1_common = printed(output, "s1cm")
     lpf_common = printed(output, "fcm")
     output_common = printed(output, "outcm")
@@ -298,8 +321,8 @@ def fit_corner(directory, root, header, netlist):
     supply_common = fit.at(supply_frequency, supply_common, FREQUENCY)
 
     # blocks
-    run_ngspice(directory, "stage1", build("model fit: stage 1 loaded by the lpf", ("xbias", "xlna", "xlpf"),
-                                           STAGE1, STAGE1_CONTROL))
+    solve(directory, "stage1", lambda guess: build("model fit: stage 1 loaded by the lpf", ("xbias", "xlna", "xlpf"),
+                                                   STAGE1, STAGE1_CONTROL, shift_guess=guess))
     stage1 = fit.stage(*response(directory, "stage1_ac.dat", "stage1"), midband_hz=FREQUENCY)
 
     run_ngspice(directory, "lpf", build("model fit: lpf loaded by stage 2", ("xbias", "xlpf", "xamp"),

@@ -214,3 +214,52 @@ def test_printed_figure():
         bench.printed("a = 1\n", "b")
     with pytest.raises(MeasurementError):
         bench.printed("b = nan\n", "b")
+
+
+# the model bench's second attempt without the level-shift guess
+
+def _fake_ngspice(outcomes, calls):
+    # each outcome is the log that ngspice leaves and either the output or the error of the run
+    def run(directory, name, text):
+        calls.append(text)
+        log, outcome = outcomes.pop(0)
+        (directory / f"{name}.log").write_text(log)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    return run
+
+
+NO_OP = "Error: The operating point could not be simulated successfully.\n"
+
+
+def test_solve_retries_without_the_guess_when_no_operating_point(tmp_path, monkeypatch):
+    calls = []
+    error = MeasurementError("ngspice exited with 1 on channel.sp")
+    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice([(NO_OP, error), ("outcm = 0.5\n", "outcm = 0.5")],
+                                                            calls))
+    output = bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
+    assert output == "outcm = 0.5"
+    assert calls == ["guess=True", "guess=False"]
+    assert (tmp_path / "channel.guessed.log").read_text() == NO_OP
+    assert (tmp_path / "channel.log").read_text() == "outcm = 0.5\n"
+
+
+def test_solve_keeps_other_errors(tmp_path, monkeypatch):
+    calls = []
+    error = MeasurementError("ngspice exited with 1 on channel.sp")
+    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice([("Error: no such vector\n", error),
+                                                             ("outcm = 0.5\n", "outcm = 0.5")], calls))
+    with pytest.raises(MeasurementError):
+        bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
+    assert calls == ["guess=True"]
+
+
+def test_solve_fails_when_both_attempts_fail(tmp_path, monkeypatch):
+    calls = []
+    failed = "Error: Transient op failed, timestep too small\n"
+    outcomes = [(failed, MeasurementError("channel.sp: " + failed.strip())) for _ in range(2)]
+    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice(outcomes, calls))
+    with pytest.raises(MeasurementError):
+        bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
+    assert calls == ["guess=True", "guess=False"]

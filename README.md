@@ -28,34 +28,45 @@ and stage 2 adds 12 dB with C1b = 4 Cf.
 Every MOS now lies inside the kit's range (`tests/test_cells.py`), the pseudo-resistors are four thick-oxide
 pmos, ota1's pair runs at 1.5 times its current, the lpf at 10 nA with twice its capacitance, and each
 stage-1 output reaches its return through an lv pmos and an hv nmos follower. No whole `signoff run` of this
-circuit has finished yet: the loops deck finds no operating point at tt and ss_cold, and the mismatch samples at
-ss_cold take minutes each (see `signoff/pending` and `doc/failures.rst`). The figures below come from the runs named beside them,
-each on the extracted core with the other blocks on their schematics, at tt, ss_hot, ss_cold and ff_hot.
+circuit has ended in SIGNOFF OPEN with only out-of-reach rows: the 50 Hz CMRR misses 70 dB under mismatch, the
+stage-2 output common mode leaves its port's window in 11 of 30 mismatch samples at ss_hot, some mismatch
+samples find no operating point, and the drift and settled-level benches find no solution at one corner each
+(see `signoff/pending` and `doc/failures.rst`). The figures below come from the runs named beside them, each on
+the extracted core with the other blocks on their schematics, at tt, ss_hot, ss_cold and ff_hot. "The run at
+169e039" is `signoff run signoff/channel.toml` at commit 169e039; the loops and model rows come from single
+benches after their decks were mended (`signoff sim signoff/channel.toml BENCH --corner CORNER`).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz | 40 to 46 dB | 42.93 dB | 42.88 dB | 42.96 dB | 42.88 dB | `signoff sim signoff/channel.toml ac` |
-| high-pass corner | 10 Hz | 4.5 mHz | 54 mHz | 32 uHz | 0.23 Hz | same |
-| high-pass corner, every pseudo-resistor ten times its conductance | 10 Hz | | | | 2.56 Hz | `signoff sim signoff/channel.toml hpf_tenfold --corner ff_hot` |
-| low-pass corner, ilpf = 10 nA | 5 to 15 kHz | 10.10 kHz | 8.05 kHz | 10.13 kHz | 9.74 kHz | `signoff sim signoff/channel.toml ac` |
-| input-referred noise, 10 Hz to 10 kHz | 6 uVrms (stretch 4) | 3.41 uVrms | 3.86 uVrms | 3.11 uVrms | 3.98 uVrms | noise bench of `signoff run signoff/channel.toml` at commit 627c807, stopped before its end |
+| gain at 1 kHz | 40 to 46 dB | 42.93 dB | 42.88 dB | 42.96 dB | 42.88 dB | ac bench of the run at 169e039 |
+| high-pass corner | 10 Hz | 3.9 mHz | 54 mHz | 37 uHz | 0.23 Hz | same |
+| high-pass corner, every pseudo-resistor ten times its conductance | 10 Hz | | | | 2.28 Hz | `signoff sim signoff/channel.toml hpf_tenfold --corner ff_hot` at 1599fd7 |
+| low-pass corner, ilpf = 10 nA | 5 to 15 kHz | 10.09 kHz | 8.05 kHz | 10.13 kHz | 9.74 kHz | ac bench of the run at 169e039 |
+| input-referred noise, 10 Hz to 10 kHz | 6 uVrms (stretch 4) | 3.41 uVrms | 3.86 uVrms | 3.11 uVrms | 3.98 uVrms | noise bench of the run at 169e039 |
 | noise at ff, 1.08 V, 70 C | 6 uVrms | | | | 3.99 uVrms | same |
 | supply power | 26 uW at 1.2 V | 21.4 uW | | | | power bench of the same run |
-| THD, 2 mVpp at 1 kHz | 1 % | 0.0084 % | 0.015 % | | 0.0094 % | thd bench of the same run |
-| start-up from the supply ramp | 1000 us | 350 us | 460 us | 450 us | 290 us | `signoff sim signoff/channel.toml startup` |
-| stage-1 output common mode after start-up | 10 mV | 0.82 mV | 1.32 mV | 1.30 mV | 0.66 mV | same |
-| settled X and T / X2, where their currents balance | 0.05 to 0.25 V | 0.152 / 0.165 V | 0.220 / 0.192 V | 0.083 / 0.089 V | 0.221 / 0.226 V | `signoff sim signoff/channel.toml levels` |
-| drift after the settle pulse, tenfold pseudo-resistors | 2 mV | | | | 0.060 mV | `signoff sim signoff/channel.toml drift --corner ff_hot` |
-| reset switch against its pseudo-resistor | 10 times | 3.37 | 10.4 | 1.11 | 20.3 | `signoff sim signoff/channel.toml pseudores`, block bench on the schematic; out of reach at tt and ss_cold |
-| phase margin, stage 1 dm / cm | 45 deg | 99.1 / 62.0 deg | 100.9 / 62.0 deg | | 102.9 / 60.9 deg | loops bench of the run at 627c807 (ss_hot, ff_hot); tt from `signoff sim signoff/channel.toml loops --corner tt` before the followers were changed |
-| phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | | 87.4 / 72.6 deg | same |
-| headroom of every current source and cascode | 50 mV | 61.7 mV | 65.3 mV | 61.2 mV | 62.5 mV | `signoff sim signoff/channel.toml headroom`, before the followers were changed |
-| PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB (stretch 65) | 98.2 dB | | | | psrr bench of `.ci/run` on a clean clone at commit ced4677, stopped before its end |
-| 50 Hz CMRR, 8 mismatch samples | 70 dB (stretch 82) | | | 69.4 dB | | `signoff sim signoff/channel.toml mismatch --corner ss_cold --samples 8` |
+| THD, 2 mVpp at 1 kHz | 1 % | 0.0084 % | 0.015 % | 0.010 % | 0.0099 % | thd bench of the same run |
+| transient gain after power-up | 40 to 46 dB | 42.93 dB | 42.88 dB | 42.96 dB | 42.87 dB | function bench of the same run |
+| start-up from the supply ramp | 1000 us | 350 us | 460 us | 450 us | 290 us | startup bench of the same run |
+| stage-1 output common mode after start-up | 10 mV | 0.82 mV | 1.33 mV | 1.31 mV | 0.66 mV | same |
+| artefact recovery, output offset | 10 mV | 0.0072 mV | 0.054 mV | 0.041 mV | 0.012 mV | artefact bench of the same run |
+| headroom of every current source and cascode | 50 mV | 61.8 mV | 70.1 mV | 51.3 mV | 62.5 mV | headroom bench of the same run |
+| settled X and T / X2, where their currents balance | 0.05 to 0.25 V | 0.152 / 0.165 V | 0.216 / 0.192 V | no solution | 0.218 / 0.226 V | `signoff sim signoff/channel.toml levels` at 169e039 |
+| drift after the settle pulse, tenfold pseudo-resistors | 2 mV | | | | no solution | `signoff sim signoff/channel.toml drift --corner ff_hot` at db1dd15 |
+| reset switch against its pseudo-resistor | 10 times | 3.37 | 10.4 | 1.11 | 20.3 | `signoff sim signoff/channel.toml pseudores` at 1599fd7, block bench on the schematic; out of reach at tt and ss_cold |
+| phase margin, stage 1 dm / cm | 45 deg | 98.7 / 62.5 deg | 101.1 / 62.5 deg | 95.9 / 65.0 deg | 103.4 / 61.6 deg | `signoff sim signoff/channel.toml loops` at db1dd15 |
+| phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | 87.6 / 75.1 deg | 87.4 / 72.6 deg | same |
+| loops bench's copy against the channel, 0.1 Hz to 1 MHz | 0.1 dB | 0.040 dB | 0.000003 dB | 0.0000015 dB | 0.000012 dB | same |
+| PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB (stretch 65) | 98.2 dB | | | | psrr bench of the run at 169e039 |
+| output offset, worst of the mismatch samples that ran | 20 mV | 9.56 mV | 9.33 mV | 7.71 mV | | mismatch bench of the same run |
+| 50 Hz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 67.6 dB | 68.2 dB | 68.2 dB | | same |
+| 1 kHz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 84.1 dB | 84.0 dB | 84.2 dB | | same |
+| model's gain at 1 kHz against the transistors | 0.5 dB | 0.0055 dB | 0.0070 dB | 0.0035 dB | no operating point | `signoff sim signoff/channel.toml model` at db1dd15 (tt, ss_hot) and 1599fd7 (ss_cold) |
 
-The noise stretch row of 4 uVrms is met at ss_hot (3.86 uVrms) in that run. The headroom figures were taken
-before the level shifters changed and are to be taken again. `make mc`, `make crossings`, `make model` at
-every corner and `make datasheet` have not been run on the rebuilt circuit, so `doc/crossings.rst`,
+The noise stretch row of 4 uVrms is met at every corner (3.99 uVrms at worst, ff_hot at 1.08 V). The mismatch
+bench of that run had not finished its ff_hot samples when these figures were read, and at ss_hot it refused 11
+samples whose output common mode lay above 0.55 V. `make mc`, `make crossings`, `make model` at every corner,
+`make drift` and `make datasheet` have not been run on the rebuilt circuit, so `doc/crossings.rst`,
 `doc/mismatch.rst` and `doc/datasheet.md` still describe the circuit before it.
 
 ### The circuit before the rebuild
@@ -121,8 +132,9 @@ common mode far off at ss_cold (see `doc/failures.rst`).
 The project needs `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of
 `requirements.txt`, Icarus Verilog for the model, and `signoff`, the machine's sign-off command, which runs the benches at every corner and
 holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. The channel is not
-signed off: `signoff/pending` lists the rows still unmet (the 50 Hz CMRR and the reset switch's ratio at tt and
-ss_cold) and the blocks not yet drawn, so its run ends SIGNOFF OPEN at best.
+signed off: `signoff/pending` lists the rows still unmet or not yet measured at every corner and sample (among
+them the 50 Hz CMRR, the reset switch's ratio at tt and ss_cold, and the mismatch rows) and the blocks not yet
+drawn, so its run ends SIGNOFF OPEN at best.
 
 ```
 make sim                                   # the whole channel from power-up at tt, 1.2 V, 27 C
