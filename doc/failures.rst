@@ -345,5 +345,7 @@ the switch's inner nodes resonated with the new switch capacitors, was tried and
 model bench's whole-channel deck found no operating point at ff_hot (itl1 of 30, 50 and 100 and a guess of
 0.69 V, the level there, all failed), while without that guess it found one in 17 s; at tt it is the other way
 round. The ac bench, with the same guesses, converges at both, so the outcome turns on details such as the order
-of the elements. Fix: the model bench runs a deck that starts from an operating point with the guess first and,
-when Newton finds none, once more without it (``solve`` in ``model/bench.py``).
+of the elements. A second attempt after the first had failed cost the failure's 15 minutes or more of
+transient fallback. Fix: the model bench runs such a deck twice at once, with and without the guess, and takes
+the first run that ends without an error (``solve`` in ``model/bench.py``); the bench then took under 100 s at
+tt and at ff_hot (``signoff sim signoff/channel.toml model``).

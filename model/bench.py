@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -115,9 +116,14 @@ def run_ngspice(directory, name, text):
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=stream,
                                 stderr=subprocess.STDOUT)
+    return checked(log, name, result.returncode)
+
+
+def checked(log, name, returncode):
+    """The output of a finished ngspice run, or an error for its exit status or a line of error."""
     output = log.read_text()
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {name}.sp (see {log})")
+    if returncode != 0:
+        raise MeasurementError(f"ngspice exited with {returncode} on {name}.sp (see {log})")
     for line in output.splitlines():
         if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
             raise MeasurementError(f"{name}.sp: {line.strip()}")
@@ -125,22 +131,46 @@ def run_ngspice(directory, name, text):
 
 
 def solve(directory, name, make):
-    """Runs a deck that starts from an operating point, first with the guess for ota1's level shift and, when
-    Newton finds no operating point with it, once more without it.
+    """Runs a deck that starts from an operating point twice at once, with and without the guess for ota1's
+    level shift, and takes the first run that ends without an error.
 
     make(shift_guess) returns the deck's text. With the guess the whole-channel deck found its operating point
-    at tt in 30 s and none at ff_hot; without it, none at tt in 10 minutes and one at ff_hot in 17 s. The first
-    attempt's log is kept beside the second as NAME.guessed.log.
+    at tt in 30 s and none at ff_hot in 15 minutes; without it, none at tt in 20 minutes and one at ff_hot in
+    17 s. Each run has its own folder, NAME.guess or NAME.noguess, whose files the winner moves up, so its
+    NAME.sp and NAME.log tell which one it was; the other is stopped and its folder kept.
     """
+    runs = {}
+    errors = []
     try:
-        return run_ngspice(directory, name, make(True))
-    except MeasurementError:
-        log = directory / f"{name}.log"
-        text = log.read_text().lower() if log.exists() else ""
-        if "operating point could not be simulated" not in text and "transient op failed" not in text:
-            raise
-    (directory / f"{name}.log").replace(directory / f"{name}.guessed.log")
-    return run_ngspice(directory, name, make(False))
+        for guess in (True, False):
+            folder = directory / f"{name}.{'guess' if guess else 'noguess'}"
+            folder.mkdir(exist_ok=True)
+            (folder / f"{name}.sp").write_text(make(guess))
+            stream = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+            runs[folder] = (process, stream)
+        while runs:
+            for folder, (process, stream) in list(runs.items()):
+                if process.poll() is None:
+                    continue
+                stream.close()
+                del runs[folder]
+                try:
+                    output = checked(folder / f"{name}.log", name, process.returncode)
+                except MeasurementError as error:
+                    errors.append(f"{folder.name}: {error}")
+                    continue
+                for path in folder.iterdir():
+                    path.replace(directory / path.name)
+                return output
+            time.sleep(0.2)
+    finally:
+        for process, stream in runs.values():
+            process.kill()
+            process.wait()
+            stream.close()
+    raise MeasurementError(f"{name}.sp failed with and without the guess: " + "; ".join(errors))
 
 
 def printed(output, name):

@@ -1,4 +1,6 @@
 import math
+import os
+import time
 
 import numpy as np
 import pytest
@@ -216,50 +218,47 @@ def test_printed_figure():
         bench.printed("b = nan\n", "b")
 
 
-# the model bench's second attempt without the level-shift guess
+# the model bench's two runs of a deck, with and without the level-shift guess
 
-def _fake_ngspice(outcomes, calls):
-    # each outcome is the log that ngspice leaves and either the output or the error of the run
-    def run(directory, name, text):
-        calls.append(text)
-        log, outcome = outcomes.pop(0)
-        (directory / f"{name}.log").write_text(log)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: the deck's one line says how the run ends
+case "$(cat "$2")" in
+  fail) echo "Error: The operating point could not be simulated successfully."; exit 1 ;;
+  slow) sleep 30; echo "outcm = 0.7" ;;
+  *) echo "outcm = $(cat "$2")"; echo data > result.dat ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE_NGSPICE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
     return run
 
 
-NO_OP = "Error: The operating point could not be simulated successfully.\n"
+def test_solve_takes_the_run_without_the_guess_when_the_guess_fails(fake_ngspice):
+    output = bench.solve(fake_ngspice, "channel", lambda guess: "fail" if guess else "0.5")
+    assert output.strip() == "outcm = 0.5"
+    assert (fake_ngspice / "channel.sp").read_text() == "0.5"
+    assert (fake_ngspice / "result.dat").exists()
+    assert "could not be simulated" in (fake_ngspice / "channel.guess" / "channel.log").read_text()
 
 
-def test_solve_retries_without_the_guess_when_no_operating_point(tmp_path, monkeypatch):
-    calls = []
-    error = MeasurementError("ngspice exited with 1 on channel.sp")
-    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice([(NO_OP, error), ("outcm = 0.5\n", "outcm = 0.5")],
-                                                            calls))
-    output = bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
-    assert output == "outcm = 0.5"
-    assert calls == ["guess=True", "guess=False"]
-    assert (tmp_path / "channel.guessed.log").read_text() == NO_OP
-    assert (tmp_path / "channel.log").read_text() == "outcm = 0.5\n"
+def test_solve_takes_the_first_run_that_ends(fake_ngspice):
+    started = time.monotonic()
+    output = bench.solve(fake_ngspice, "channel", lambda guess: "0.4" if guess else "slow")
+    assert output.strip() == "outcm = 0.4"
+    assert (fake_ngspice / "channel.sp").read_text() == "0.4"
+    # the slow run is stopped, not waited for
+    assert time.monotonic() - started < 20
 
 
-def test_solve_keeps_other_errors(tmp_path, monkeypatch):
-    calls = []
-    error = MeasurementError("ngspice exited with 1 on channel.sp")
-    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice([("Error: no such vector\n", error),
-                                                             ("outcm = 0.5\n", "outcm = 0.5")], calls))
-    with pytest.raises(MeasurementError):
-        bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
-    assert calls == ["guess=True"]
-
-
-def test_solve_fails_when_both_attempts_fail(tmp_path, monkeypatch):
-    calls = []
-    failed = "Error: Transient op failed, timestep too small\n"
-    outcomes = [(failed, MeasurementError("channel.sp: " + failed.strip())) for _ in range(2)]
-    monkeypatch.setattr(bench, "run_ngspice", _fake_ngspice(outcomes, calls))
-    with pytest.raises(MeasurementError):
-        bench.solve(tmp_path, "channel", lambda guess: f"guess={guess}")
-    assert calls == ["guess=True", "guess=False"]
+def test_solve_fails_when_both_runs_fail(fake_ngspice):
+    with pytest.raises(MeasurementError, match="with and without the guess"):
+        bench.solve(fake_ngspice, "channel", lambda guess: "fail")
