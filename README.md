@@ -61,7 +61,8 @@ benches after their decks were mended (`signoff sim signoff/channel.toml BENCH -
 | output offset, worst of the mismatch samples that ran | 20 mV | 9.56 mV | 9.33 mV | 7.71 mV | | mismatch bench of the same run |
 | 50 Hz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 67.6 dB | 68.2 dB | 68.2 dB | | same |
 | 1 kHz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 84.1 dB | 84.0 dB | 84.2 dB | | same |
-| model's gain at 1 kHz against the transistors | 0.5 dB | 0.0055 dB | 0.0070 dB | 0.0035 dB | no operating point | `signoff sim signoff/channel.toml model` at db1dd15 (tt, ss_hot) and 1599fd7 (ss_cold) |
+| model's gain at 1 kHz against the transistors | 0.5 dB | 0.0039 dB | 0.0045 dB | 0.0035 dB | 0.0046 dB | `signoff sim signoff/channel.toml model` at ade3168 |
+| lpf passband gain / corner at twice ilpf against twice the corner, from the model's fit | -0.5 dB or more / 0.9 to 1.1 | -0.0032 dB / 0.961 | -0.0072 dB / 0.964 | -0.0045 dB / 0.957 | -0.0036 dB / 0.962 | same |
 
 The noise stretch row of 4 uVrms is met at every corner (3.99 uVrms at worst, ff_hot at 1.08 V). The mismatch
 bench of that run had not finished its ff_hot samples when these figures were read, and at ss_hot it refused 11
