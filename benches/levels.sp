@@ -20,6 +20,8 @@ fieldpotential-amp settled levels of X, T and X2, where the currents into each n
 * Every node gets 1e18 Ohm to ground for Newton, which moves the levels by under 0.1 mV at tt. The inner
 * nodes of the chains and switches then carry 2e-19 A a node at 0.2 V, against the 1e-15 S that the model
 * puts across each device.
+* Newton gives up after 50 iterations and steps gmin at once, as in the ac bench. At ss_cold the sweep's first
+* point finds no solution with 50 or with the header's 2000 since the level shift was resized (signoff/pending).
 .option gmin=1e-18 abstol=1e-18 rshunt=1e18 itl1=50
 
 vsup vsrc 0 {vdd}

@@ -55,22 +55,24 @@ def stage(frequency, response, highpass=True, lowpass=True, midband_hz=None):
 
     magnitude_db = 20 * np.log10(np.abs(response))
     if midband_hz is None:
-        peak = int(np.argmax(magnitude_db))
-        if highpass and peak == 0 or lowpass and peak == len(frequency) - 1:
+        reference = int(np.argmax(magnitude_db))
+        if highpass and reference == 0 or lowpass and reference == len(frequency) - 1:
             raise MeasurementError("the response peaks at the end of the sweep")
     else:
         if not frequency[0] < midband_hz < frequency[-1]:
             raise MeasurementError(f"the midband {midband_hz:g} Hz lies outside the sweep")
-        peak = int(np.argmin(np.abs(np.log(frequency / midband_hz))))
-    sign = 1.0 if response[peak].real >= 0 else -1.0
-    level = magnitude_db[peak] - 3.0103
-    target_high = crossing(frequency[:peak + 1], magnitude_db[:peak + 1], level, "rise") if highpass else None
-    target_low = crossing(frequency[peak:], magnitude_db[peak:], level, "fall") if lowpass else None
+        reference = int(np.argmin(np.abs(np.log(frequency / midband_hz))))
+    sign = 1.0 if response[reference].real >= 0 else -1.0
+    level = magnitude_db[reference] - 3.0103
+    target_high = None
+    if highpass:
+        target_high = crossing(frequency[:reference + 1], magnitude_db[:reference + 1], level, "rise")
+    target_low = crossing(frequency[reference:], magnitude_db[reference:], level, "fall") if lowpass else None
 
-    gain, highpass_hz, lowpass_hz = abs(response[peak]), target_high, target_low
+    gain, highpass_hz, lowpass_hz = abs(response[reference]), target_high, target_low
     for _ in range(50):
         fitted = 20 * np.log10(np.abs(stage_response(frequency, gain, highpass_hz, lowpass_hz)))
-        fitted_peak = int(np.argmax(fitted)) if midband_hz is None else peak
+        fitted_peak = int(np.argmax(fitted)) if midband_hz is None else reference
         fitted_level = fitted[fitted_peak] - 3.0103
         step = 0.0
         if highpass:
@@ -81,7 +83,7 @@ def stage(frequency, response, highpass=True, lowpass=True, midband_hz=None):
             found = crossing(frequency[fitted_peak:], fitted[fitted_peak:], fitted_level, "fall")
             lowpass_hz *= target_low / found
             step = max(step, abs(target_low / found - 1))
-        ratio = 10 ** ((magnitude_db[peak] - fitted[fitted_peak]) / 20)
+        ratio = 10 ** ((magnitude_db[reference] - fitted[fitted_peak]) / 20)
         gain *= ratio
         step = max(step, abs(ratio - 1))
         if step < 1e-9:
