@@ -273,8 +273,8 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
      - Open: the spread of ota2's common mode under mismatch has to shrink; not yet designed.
      - The mismatch rows at ss_hot, listed in ``signoff/pending``.
    * - X5
-     - The 50 Hz CMRR under mismatch misses 70 dB at tt, ss_hot and ss_cold (67.6 dB at worst), always in
-       the same sample, while the 1 kHz CMRR of that sample is above 84 dB.
+     - The 50 Hz CMRR under mismatch misses 70 dB at every corner (66.9 dB at worst, ff_hot), always in
+       the same sample, while the 1 kHz CMRR of every sample is 83 dB or more.
      - high
      - Open: cause not found (``doc/failures.rst``).
      - ``cmrr_50hz``, listed in ``signoff/pending``.
