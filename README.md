@@ -119,10 +119,10 @@ gain 42.80 dB to 42.90 dB at the four corners). The crossings of the ranges are 
 | port | direction | at tt | notes |
 |---|---|---|---|
 | inp, inn | input | electrode potential | ac-coupled through C1 (10 pF) |
-| outp, outn | output | common mode 0.50 V | each drives a 2 pF sampling capacitor to vss |
+| outp, outn | output | common mode 0.50 V | each drives a 2 pF sampling capacitor to vss; the 0.45 V to 0.55 V common-mode window needs a settle pulse that ends with the inputs quiet, otherwise the common mode rises above it |
 | iref | input | 500 nA into the pin | bias reference |
 | ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 10 nA (`signoff sim signoff/channel.toml ac`, four corners) |
-| settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact |
+| settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact; a signal at the inputs when settle falls stays at the outputs as a differential offset of the gain times its value then, which decays with the high-pass corner |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |
 
 The settle time follows the slowest node. At power-up each LPF output climbs 0.6 V to 0.85 V on 10 nA into

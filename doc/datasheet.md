@@ -5,7 +5,9 @@ fieldpotential-amp is a fully differential recording channel for the electrode i
 seizure-detection processor, delivered as hard IP in IHP SG13G2. It amplifies the field potential between two
 cortical electrodes by about 43 dB over a band from a fraction of a hertz to 10 kHz, and drives the processor's
 sampling ADC. It runs from the processor's 1.2 V supply (1.08 V to 1.32 V, 0 C to 70 C) with the logic ripple
-on it, and its input-referred noise stays under 6 uVrms.
+on it, and its input-referred noise stays under 6 uVrms. The figures of this datasheet are of the circuit before
+its rebuild inside the kit's device range and do not hold for the circuit in `cells/`, whose figures are in
+the README.
 
 Stage 1 is a capacitively coupled amplifier whose feedback is a T-capacitor network, so a large gain comes from
 a small input capacitance. A PMOS source follower on each side sets the upper corner with the current into
@@ -27,10 +29,10 @@ a stimulation artefact.
 | port | direction | at tt | notes |
 |---|---|---|---|
 | inp, inn | input | electrode potential | ac-coupled by C1 |
-| outp, outn | output | common mode 0.45 V to 0.55 V | each drives a 2 pF sampling capacitor to vss |
+| outp, outn | output | common mode 0.45 V to 0.55 V | each drives a 2 pF sampling capacitor to vss; this window needs a settle pulse that ends with the inputs quiet, otherwise the common mode rises above it |
 | iref | input | 500 nA into the pin | bias reference from the chip's generator |
-| ilpf | input | 5 nA into the pin | sets the low-pass corner, 10 kHz by default |
-| settle | input | 1.2 V CMOS, high resets | closes the reset switches; hold it high for 700 us x (5 nA / ilpf) after the supply ramp and after an artefact |
+| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 10 nA (`signoff sim signoff/channel.toml ac`, four corners) |
+| settle | input | 1.2 V CMOS, high resets | closes the reset switches; hold it high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact; a signal at the inputs when settle falls stays at the outputs as a differential offset of the gain times its value then, which decays with the high-pass corner |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |
 
 ## Runs
