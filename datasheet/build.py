@@ -51,7 +51,7 @@ PORTS = """\
 | inp, inn | input | electrode potential | ac-coupled by C1 |
 | outp, outn | output | common mode 0.45 V to 0.55 V | each drives a 2 pF sampling capacitor to vss; this window needs a settle pulse that ends with the inputs quiet, otherwise the common mode rises above it |
 | iref | input | 500 nA into the pin | bias reference from the chip's generator |
-| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 10 nA (`signoff sim signoff/channel.toml ac`, four corners) |
+| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.05 kHz (ss_hot) to 10.13 kHz (ss_cold) at 10 nA (ac bench of the run at 169e039, extracted core) |
 | settle | input | 1.2 V CMOS, high resets | closes the reset switches; hold it high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact; a signal at the inputs when settle falls stays at the outputs as a differential offset of the gain times its value then, which decays with the high-pass corner |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |"""
 

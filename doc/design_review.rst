@@ -285,7 +285,7 @@ circuit, and each is covered by a row, a bench or a test that exists in this pro
      - Stated in the Ports tables.
      - No bench: none ends settle with a signal on.
 
-R1 to R8 come from the first review and S1 and S2 from the second. W1 to W10 and P1 to P5 come from the review of the drawn core and the model and from the review of the revision; X1 to X6 were found while the revision was built. V1 to V8 come from a review of the first
+R1 to R8 come from the first review and S1 and S2 from the second. W1 to W10 and P1 to P5 come from the review of the drawn core and the model and from the review of the revision; X1 to X5 were found while the revision was built, and X6 in a run of it. V1 to V8 come from a review of the first
 cut, in which the landed channel was read device by device and its benches were rerun, and each case was
 shown by a simulation. Both cases of the second review held for the plan: S1 was shown by the ``startup`` and ``artefact`` benches run with a 100 us pulse
 (``signoff sim signoff/channel.toml startup --corner ss_cold --at tsettle=110u``), and S2 by the ``loops``

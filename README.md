@@ -58,18 +58,19 @@ benches after their decks were mended (`signoff sim signoff/channel.toml BENCH -
 | phase margin, stage 2 dm / cm | 45 deg | 87.5 / 73.7 deg | 87.8 / 76.6 deg | 87.6 / 75.1 deg | 87.4 / 72.6 deg | same |
 | loops bench's copy against the channel, 0.1 Hz to 1 MHz | 0.1 dB | 0.040 dB | 0.000003 dB | 0.0000015 dB | 0.000012 dB | same |
 | PSRR at 1 kHz, worst of 30 mismatch samples | 50 dB (stretch 65) | 98.2 dB | | | | psrr bench of the run at 169e039 |
-| output offset, worst of the mismatch samples that ran | 20 mV | 9.56 mV | 9.33 mV | 7.71 mV | 9.88 mV | mismatch bench of the same run; ff_hot from `.ci/run` on a clean clone at 7fc3359 |
+| output offset, worst of the mismatch samples that ran | 20 mV | 9.56 mV | 9.33 mV | 9.35 mV | 9.88 mV | mismatch bench of `.ci/run` on a clean clone at 3f1ebca |
 | 50 Hz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 67.6 dB | 68.2 dB | 68.2 dB | 66.9 dB | same |
-| 1 kHz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 84.1 dB | 84.0 dB | 84.2 dB | 83.2 dB | same |
+| 1 kHz CMRR, worst of the mismatch samples that ran | 70 dB (stretch 82) | 84.1 dB | 84.0 dB | 83.6 dB | 83.2 dB | same |
 | model's gain at 1 kHz against the transistors | 0.5 dB | 0.0039 dB | 0.0045 dB | 0.0035 dB | 0.0046 dB | `signoff sim signoff/channel.toml model` at ade3168 |
 | lpf passband gain / corner at twice ilpf against twice the corner, from the model's fit | -0.5 dB or more / 0.9 to 1.1 | -0.0032 dB / 0.961 | -0.0072 dB / 0.964 | -0.0045 dB / 0.957 | -0.0036 dB / 0.962 | same |
 
-The noise stretch row of 4 uVrms is met at every corner (3.99 uVrms at worst, ff_hot at 1.08 V). The mismatch
-bench of that run had not finished its ff_hot samples when these figures were read, so those come from the run
-on a clean clone (6 of its 30 ff_hot samples gave no value), and at ss_hot it refused 11 samples whose output
-common mode lay above 0.55 V. `make mc`, `make crossings`, `make model` at every corner,
-`make drift` and `make datasheet` have not been run on the rebuilt circuit, so `doc/crossings.rst`,
-`doc/mismatch.rst` and `doc/datasheet.md` still describe the circuit before it.
+The noise stretch row of 4 uVrms is met at every corner (3.99 uVrms at worst, ff_hot at 1.08 V). In the mismatch
+bench of the run at 3f1ebca 27 of the 120 samples gave no value: at ss_hot 11 whose output common mode lay
+above 0.55 V and one without an operating point, at ss_cold 7 without one and one at 0.5505 V, and at ff_hot 7
+without one (one of them stopped by `signoff`'s time limit in the transient fallback). `make mc`,
+`make crossings`, `make model` at every corner, `make drift` and `make datasheet` have not been run on the
+rebuilt circuit, so `doc/crossings.rst`, `doc/mismatch.rst` and `doc/datasheet.md` still describe the circuit
+before it.
 
 ### The circuit before the rebuild
 
@@ -121,7 +122,7 @@ gain 42.80 dB to 42.90 dB at the four corners). The crossings of the ranges are 
 | inp, inn | input | electrode potential | ac-coupled through C1 (10 pF) |
 | outp, outn | output | common mode 0.50 V | each drives a 2 pF sampling capacitor to vss; the 0.45 V to 0.55 V common-mode window needs a settle pulse that ends with the inputs quiet, otherwise the common mode rises above it |
 | iref | input | 500 nA into the pin | bias reference |
-| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.0 kHz to 10.1 kHz at 10 nA (`signoff sim signoff/channel.toml ac`, four corners) |
+| ilpf | input | 10 nA into the pin | sets the low-pass corner, 8.05 kHz (ss_hot) to 10.13 kHz (ss_cold) at 10 nA (ac bench of the run at 169e039, extracted core) |
 | settle | input | 1.2 V CMOS, high resets | hold high for at least 700 us x (10 nA / ilpf) after the supply ramp and after a stimulation artefact; a signal at the inputs when settle falls stays at the outputs as a differential offset of the gain times its value then, which decays with the high-pass corner |
 | vdd, vss | supply | 1.2 V | shared with the processor's logic |
 
